@@ -3,7 +3,7 @@ Gansa convert: DC inputs at code centres through the whole converter on transist
 * INCLUDES
 .include ../cells/gansa.spice
 .include ../cells/gansa_analog.spice
-.include ../cells/cdac.spice
+.include ../cells/dac.spice
 .include ../cells/gansa_logic.spice
 
 * PARAMETERS

@@ -1,7 +1,7 @@
 Gansa dac_settling: MSB step at the comparator input, array with its drivers, comparator as the load
 
 * INCLUDES
-.include ../cells/cdac.spice
+.include ../cells/dac.spice
 
 * PARAMETERS
 .param period = {1/26e6}
@@ -30,8 +30,8 @@ Vb8 b8 0 {vdd}
 
 * ARRAY, TOP-PLATE SWITCHES, REFERENCES, TRIM AT ZERO
 Xboot vdd 0 vin start boot bootstrap
-Xdac vdd 0 vin vref start 0 b8 0 0 0 0 0 0 0 0 boot vx y cdac
-Xtop vdd 0 sample vcom vx y refn sample_switch
+Xdac vdd 0 vin vref start 0 b8 0 0 0 0 0 0 0 0 boot track vx y dac
+Xtop vdd 0 sample vcom vx refn track sample_switch
 Xvcom vref 0 vcom vcom_divider
 Xtaps vref 0 t1 t2 trim_divider
 Xtrim vdd 0 t1 t2 0 0 0 0 0 0 0 refn trim_array

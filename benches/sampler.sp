@@ -1,7 +1,7 @@
 Gansa sampler: R(vin) of the bootstrapped sampler over the input range, and full-scale tracking
 
 * INCLUDES
-.include ../cells/cdac.spice
+.include ../cells/dac.spice
 
 * PARAMETERS
 .param lsb = {vref/512}
@@ -31,8 +31,8 @@ Vsample sample 0 pwl(0 0 40n 0 40.1n {vdd})
 
 * ARRAY WITH ITS LOADS
 Xboot vdd 0 vin start boot bootstrap
-Xdac vdd 0 vin vref start 0 0 0 0 0 0 0 0 0 0 boot vx y cdac
-Xtop vdd 0 sample vcom vx y refn sample_switch
+Xdac vdd 0 vin vref start 0 0 0 0 0 0 0 0 0 0 boot track vx y dac
+Xtop vdd 0 sample vcom vx refn track sample_switch
 Xvcom vref 0 vcom vcom_divider
 Xtaps vref 0 t1 t2 trim_divider
 Xtrim vdd 0 t1 t2 0 0 0 0 0 0 0 refn trim_array
@@ -43,12 +43,12 @@ Xlatch vdd 0 outp outn vdd q qb latch
 
 .control
 set num_threads=1
-save vin_source xdac.p8
+save vin_source xdac.xarray.p8
 tran 0.02n 1.25u
 
 * FULL-SCALE STEP
 * 115 ns of tracking, three clocks, from grounded plates to vref
-meas tran plate_end find v(xdac.p8) at=155n
+meas tran plate_end find v(xdac.xarray.p8) at=155n
 let fullscale_error = abs(plate_end - 1.2)/(1.2/512)
 echo "fullscale_error_lsb = $&fullscale_error"
 
@@ -58,9 +58,9 @@ let taus = vector(7)
 let k = 0
 while k < 7
   let t_step = 200n + (k + 0.5)*150n + 50p
-  meas tran plate_base find v(xdac.p8) at=$&t_step
+  meas tran plate_base find v(xdac.xarray.p8) at=$&t_step
   let target = plate_base + 0.00632
-  meas tran plate_tau when v(xdac.p8)=$&target td=$&t_step
+  meas tran plate_tau when v(xdac.xarray.p8)=$&target td=$&t_step
   let taus[k] = plate_tau - t_step
   let k = k + 1
 end

@@ -3,7 +3,7 @@ Gansa supply: VDD and Vref current while converting, logic as the kit's cells on
 * INCLUDES
 * The synthesised logic is built by make logic from the same RTL that the other benches run.
 .include ../cells/gansa_analog.spice
-.include ../cells/cdac.spice
+.include ../cells/dac.spice
 .include $ROOT/build/logic/gansa_logic_gates.spice
 
 * PARAMETERS

@@ -38,8 +38,8 @@ Xclock vdd 0 clk clk_latch clk_logic clock_buffer
 Clogic clk_logic 0 100f
 Xbias vdd 0 vbp bias
 Xboot vdd 0 vin start boot bootstrap
-Xdac vdd 0 vin vref start stop b8 0 0 0 0 0 0 0 0 boot vx y cdac
-Xtop vdd 0 sample vcom vx y refn sample_switch
+Xdac vdd 0 vin vref start stop b8 0 0 0 0 0 0 0 0 boot track vx y dac
+Xtop vdd 0 sample vcom vx refn track sample_switch
 Xvcom vref 0 vcom vcom_divider
 Xtaps vref 0 t1 t2 trim_divider
 Xtrim vdd 0 t1 t2 trim_step trim5 trim4 trim3 trim2 trim1 trim0 refn trim_array

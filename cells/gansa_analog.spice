@@ -8,8 +8,8 @@ Xbias vdd vss vbp bias
 
 * SAMPLER AND ARRAY
 Xboot vdd vss vin start boot bootstrap
-Xdac vdd vss vin vref start stop b8 b7 b6 b5 b4 b3 b2 b1 b0 boot vx y cdac
-Xtop vdd vss sample vcom vx y refn sample_switch
+Xdac vdd vss vin vref start stop b8 b7 b6 b5 b4 b3 b2 b1 b0 boot track vx y dac
+Xtop vdd vss sample vcom vx refn track sample_switch
 
 * REFERENCES
 Xvcom vref vss vcom vcom_divider

@@ -375,7 +375,7 @@ def write_deck(path, title, includes):
 
 
 def frontend_includes(header, netlist, root, fragment=None):
-    return [header, netlist, os.path.join(root, "cells", "cdac.spice"),
+    return [header, netlist, os.path.join(root, "cells", "dac.spice"),
             fragment or os.path.join(root, "benches", "trim_frontend.cir")]
 
 

@@ -1,5 +1,5 @@
-* One bottom plate: START to vin, else STOP to ground, else bit to vref or ground
-.subckt dac_driver vdd vss vin vref start stop bit boot plate units=1
+* One slice's plate control: START to vin, else STOP to ground, else bit to vref or ground
+.subckt plate_decoder vdd vss start stop bit startb ref_gate low_gate
 
 * INPUT BUFFERS
 * Minimum inverters, PMOS twice the NMOS for about even edges: each drives only a few gates.
@@ -24,17 +24,4 @@ XMP7 ref_gate startb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0
 XMP8 ref_gate high vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN7 ref_gate startb ref_n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN8 ref_n1 high vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* SAMPLER
-* W = units/4: 250 ohm on 16 units at slow, so every slice has the same RC of about 80 ps.
-* The lvt NMOS is bootstrapped and the PMOS covers the top of the range.
-XMNS vin boot plate vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W={max(0.42,units/4)} ad={0.29*max(0.42,units/4)} as={0.29*max(0.42,units/4)} pd={2*(max(0.42,units/4)+0.29)} ps={2*(max(0.42,units/4)+0.29)}
-XMPS vin startb plate vdd sky130_fd_pr__pfet_01v8 L=0.15 W={max(0.42,units/4)} ad={0.29*max(0.42,units/4)} as={0.29*max(0.42,units/4)} pd={2*(max(0.42,units/4)+0.29)} ps={2*(max(0.42,units/4)+0.29)}
-
-* PLATE SWITCHES
-* W = units/4 to vref and units/16 to ground: the MSB step settles in under 2 ns at slow.
-* The vref PMOS has its well on vref, not vdd: at ss and -40 C its body effect left only
-* 0.2 V of overdrive, and the plate settled to 10 % in 12 ns.
-XMPR vref ref_gate plate vref sky130_fd_pr__pfet_01v8 L=0.15 W={max(0.42,units/4)} ad={0.29*max(0.42,units/4)} as={0.29*max(0.42,units/4)} pd={2*(max(0.42,units/4)+0.29)} ps={2*(max(0.42,units/4)+0.29)}
-XMNR plate low_gate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={max(0.42,units/16)} ad={0.29*max(0.42,units/16)} as={0.29*max(0.42,units/16)} pd={2*(max(0.42,units/16)+0.29)} ps={2*(max(0.42,units/16)+0.29)}
 .ends
