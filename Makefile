@@ -9,18 +9,24 @@ CONVERT_LOG := build/signoff/gansa.sim.convert/spec/convert/tt/run.log
 all: logic
 
 include rtl/logic.mk
+include layout/layout.mk
+-include design/crossings.mk
+-include design/distortion.mk
 
-convert: logic
+convert: logic layout
+	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"
+	@echo "about 4 minutes of one core (the convert bench's 6.5 us of simulated time)."
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^frame' $(CONVERT_LOG)
 
-test: logic test-python test-logic test-logic-cosim signoff
+test: logic layout test-python test-logic test-logic-cosim signoff
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	sh tests/trim_faults.sh
 
-signoff: logic
+signoff: logic layout
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 
 clean:

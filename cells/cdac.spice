@@ -52,9 +52,10 @@ XMNR0 p0 low0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 
 XMY y track vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BRIDGE
-* Cb + Cxy = (16 Cu + Cpy) / 15 with Cu = 19.85 fF (3 x 3 um), Cpy = 10 fF, Cxy = 2 fF
-* gives Cb = 19.84 fF, one unit. Its bottom plate faces vx.
-XCb y vx sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+* Cb + Cxy = (16 Cu + Cpy) / 15 with Cu = 19.85 fF (3 x 3 um) and the extracted Cpy = 31.3 fF
+* and Cxy = 1.23 fF gives Cb = 22.0 fF, W/L 3/3.34. Cpy holds the 1.39 fF that the extraction
+* puts between each LSB unit's plates beside its MIM. The bottom plate faces vx.
+XCb y vx sky130_fd_pr__cap_mim_m3_1 W=3 L=3.34 MF=1
 
 * UNIT CAPACITORS
 * 3 x 3 um MIM, 19.85 fF each, one instance a unit, top plate first

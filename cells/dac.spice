@@ -24,9 +24,7 @@ Xarray vdd vss vin vref boot track
 + ref8 ref7 ref6 ref5 ref4 refx ref3 ref2 ref1 ref0
 + low8 low7 low6 low5 low4 lowx low3 low2 low1 low0 vx y cdac
 
-* ESTIMATED WIRE LOADS
-* Until the array is drawn: vx top-plate routing, y to ground, y to vx.
+* ESTIMATED WIRE LOAD
+* vx from the drawn array to the sample switch and the preamp. y never leaves the array.
 Cwx vx vss 40f
-Cpy y vss 10f
-Cxy y vx 2f
 .ends

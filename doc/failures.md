@@ -78,3 +78,33 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 
 - Seen: the first cut needed about 86 trials a sample, and then 43 to 50 trials of five-clock frames, about 6.5 minutes a sample, against a plan of 30 core-minutes for all 18 samples.
 - Fix so far: the step comes from the offsets at code 0 and at the trim code, bracket ends are checked only when never decided, and the front end's frame is four clocks. The bench is still over the plan's budget (see the README's run times).
+
+## Trim step short of 0.6 mV
+
+- Seen: the trim bench at tt gave a step of 0.531 to 0.562 mV over six samples (mean 0.547 mV), against the specification's 0.6 mV (`signoff sim signoff/gansa.toml trim --corner tt`, schematic, 25 December 2026).
+- Cause: the tap spacing of 38.2 mV was set from the first estimate of the trim array's attenuation onto refn.
+- Fix: the middle resistor of the trim divider went from 10.6 to 11.8 µm, so the taps are 41.9 mV apart. The same run then gave 0.597 to 0.610 mV.
+
+## Generator gate pads under minimum area
+
+- Seen: Magic's DRC gave 180 metal 1 minimum-area errors (met1.6) on the first GDS of the array.
+- Cause: the MOS generator's gate-contact pads are about 0.067 µm² when nothing extends them, against 0.083 µm².
+- Fix: the layout script draws 0.31 µm of metal 1 beyond every gate pad. DRC then gave no errors.
+
+## Metal 2 notches at the vias
+
+- Seen: six metal 2 spacing errors (met2.2) in the array's wiring channel.
+- Cause: via pads wider than the 0.3 µm lines left notches between neighbours.
+- Fix: channel lines and unit stubs are 0.4 µm wide. DRC then gave no errors.
+
+## Bridge length snapped by the generator
+
+- Seen: a bridge of L = 3.365 µm came out 3.37 µm long in the layout.
+- Cause: the MIM generator centres the device on the 5 nm grid, so L must be a multiple of 0.01 µm.
+- Fix: L = 3.34 µm, which leaves -0.03 fF of Cb + Cxy against the target.
+
+## Bridge sized for the estimated wire loads
+
+- Seen: the first extraction of the drawn array (bridge of one 3 x 3 µm unit) gave Cpy = 31.2 fF and Cxy = 1.11 fF against the estimated 10 fF and 2 fF (`signoff extract signoff/cdac.toml cdac`).
+- Cause: the extraction puts 1.39 fF between the plates of every unit beside its MIM device, which makes 20.7 fF from y to the LSB plates, and the bars that join the top plates add 9.1 fF to ground.
+- Fix: Cb + Cxy = (16 Cu + Cpy) / 15 gives Cb = 22.0 fF, a 3 x 3.34 µm MIM. The seam bench on the extracted array then gave -0.048 LSB at tt (`signoff sim signoff/gansa.toml seam --corner tt`).
