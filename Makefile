@@ -10,7 +10,7 @@ all: logic
 
 include rtl/logic.mk
 include layout/layout.mk
--include design/crossings.mk
+include design/crossings.mk
 -include design/distortion.mk
 
 convert: logic layout

@@ -43,6 +43,15 @@ echo "well_forward = $&well_forward"
 echo "well_junction_na = $&junction_na"
 echo "well_sink_na = $&sink_na"
 
+* TAIL AGAINST WELL CURRENT
+* The well takes the diode device's current and the forward source junctions, all
+* of which leave vs without reaching the loads.
+let tail_current = abs(@m.xpre.xt.msky130_fd_pr__pfet_01v8[id])*1e6
+let well_junction = @m.xpre.xpa.msky130_fd_pr__pfet_01v8[ibs] + @m.xpre.xpb.msky130_fd_pr__pfet_01v8[ibs] + @m.xpre.xwp.msky130_fd_pr__pfet_01v8[ibs]
+let well_current = (abs(@m.xpre.xwp.msky130_fd_pr__pfet_01v8[id]) + abs(well_junction))*1e6
+echo "tail_current_ua = $&tail_current"
+echo "well_current_ua = $&well_current"
+
 * GAIN AND OUTPUT POLE
 * Taken pin to pin, so the source RC does not enter the pole.
 ac dec 50 1e6 1e10
