@@ -11,7 +11,7 @@ all: logic
 include rtl/logic.mk
 include layout/layout.mk
 include design/crossings.mk
--include design/distortion.mk
+include design/distortion.mk
 
 convert: logic layout
 	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"

@@ -48,21 +48,27 @@ Two commands do all the set-up on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the logic and converts ten DC inputs at typical on the transistors, printing each frame's ideal code and the converter's code |
-| `make test` | Python tests, logic tests, planted trim bugs, then the whole `signoff run` |
+| `make convert` | Builds the logic and the array's layout and converts ten DC inputs at typical on the transistors, printing each frame's ideal code and the converter's code (about 4 minutes of one core) |
+| `make layout` | Draws the capacitor array from `layout/cdac.tcl` in Magic, into `build/gds/cdac.gds` |
+| `make test` | Python tests, logic tests, planted trim bugs, the layout, then the whole `signoff run` of the array and of the converter |
+| `make crossings` | Runs each block's shortest bench and the converter at the crossings of the ranges, outside CI (about 25 minutes on two cores); the figures are in `doc/crossings.md` |
+| `make distortion` | Runs the design bench of the slow-corner distortion at slow and tt, outside CI |
+| `make layout-png` | Redraws `doc/cdac_layout.png` from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 
-The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Python 3 and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages that the build uses and calls `make test`.
+The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic, Python 3 and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages that the build uses and calls `make test`.
 
 ## Views
 
 | View | Path | Comment |
 |---|---|---|
-| Schematic netlists | `cells/*.spice` | one block a file; the array's wire loads are estimates until it is drawn |
+| Schematic netlists | `cells/*.spice` | one block a file; `cdac` is the drawn array, `dac` joins it to the plate decoders and carries the estimated vx wire load outside it |
+| Layout | `layout/cdac.tcl` | Magic script of the capacitor array from the kit's generators; GDS and extraction stay in `build/`; DRC, LVS and extraction by `signoff/cdac.toml` |
 | Logic | `rtl/*.sv` | synthesisable; runs in ngspice through d_cosim |
-| Gate netlist | `build/logic/gansa_logic_gates.spice` | built by `make logic` with Yosys onto sky130_fd_sc_hd, simulated on transistors in the supply bench |
-| Benches | `benches/*.sp`, `tools/trim_bench.py` | plain ngspice decks and the trim command bench |
+| Gate netlist | `build/logic/gansa_logic_gates.spice` | built by `make logic` with Yosys onto sky130_fd_sc_hd, simulated on transistors in the supply and window benches |
+| Benches | `benches/*.sp`, `tools/trim_bench.py`, `tools/seam_bench.py` | plain ngspice decks and two command benches; every converter bench simulates the extracted array |
+| Design benches | `design/*.toml` | crossings and distortion, run outside CI |
 | Trim procedure | `tools/trim.py` | production offset trim |
-| Layout, model, datasheet | none yet | listed in `signoff/pending` |
+| Model, datasheet | none yet | listed in `signoff/pending` |
 
 ## Open items
 
