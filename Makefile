@@ -15,7 +15,7 @@ include design/distortion.mk
 
 convert: logic layout
 	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"
-	@echo "about 4 minutes of one core (the convert bench's 6.5 us of simulated time)."
+	@echo "about 5 minutes of one core (the convert bench's 6.5 us of simulated time)."
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^frame' $(CONVERT_LOG)
 

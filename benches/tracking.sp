@@ -90,12 +90,14 @@ Ccomp comp 0 5f
 Cdecision decision 0 5f
 
 * SWAPPED-IN IDEAL PARTS
+* The swap is chosen in the resistor values, because ngspice misreads a conditional in braces
+* inside a B source.
 Vcom_ideal vcom_ideal 0 {vref/2}
 Rcom_ideal vcom_ideal vcom {swap == 1 ? 1 : 1e12}
 Vtrack_ideal track_ideal 0 pulse(0 {vdd} {delay + track_lag} 100p {max(track_fall, 10p)}
 + {3*period - 100p} {frame})
 Rtrack_ideal track_ideal track {track_fall > 0 ? 10 : 1e12}
-Bboot_ideal boot_ideal 0 V = {swap == 2 ? 1 : 0}*(v(vin) + v(vdd))*v(start)/v(vdd)
+Bboot_ideal boot_ideal 0 V = (v(vin) + v(vdd))*v(start)/v(vdd)
 Rboot_ideal boot_ideal boot {swap == 2 ? 10 : 1e12}
 
 * READOUT

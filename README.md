@@ -20,23 +20,50 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run signoff/gansa.toml` in CI on a clean clone of commit 7e8190e, 25 December 2026, all on the schematic with estimated wire loads (the array is not drawn yet). Its verdict is SIGNOFF OPEN: every row that fails is in `signoff/pending`.
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit 72c4e6e, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
 
-| Row | Limit | Result | Worst corner | Status |
-|---|---|---|---|---|
-| convert_typical | at most 1.5 LSB | 0 LSB | tt | met |
-| convert_corners | at most 1.5 LSB | 0 LSB | tt, slow (45 % duty), fast | met |
-| comparator_decision | at most 4 ns | 2.48 ns | slow, 85 °C | met |
-| msb_settling | at most 1.17 mV | 0.67 mV | slow, -40 °C | met on the schematic; the row asks for the extracted array |
-| supply_current | at most 300 µA | 110 µA | tt | met |
-| reference_current | reported | 31.5 µA | tt | reported |
-| bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | met |
-| residual_offset | at most 1.5 LSB | 0.47 LSB | slow, sample 3 of 6 | met at tt, slow and fast |
-| bridge_floor (project row) | at least -100 mV | -73.6 mV | tt, -40 °C | met |
-| sndr, dnl, inl, model_agreement | | not measured | | pending: the model is not built |
-| logic_bench, logic_reset, logic timing and routing | | not measured | | pending: logic bench and flow not built |
+| Row | Limit | Result | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| convert_typical | at most 1.5 LSB | 0 LSB | tt | extracted array | met |
+| convert_corners | at most 1.5 LSB | 1 LSB | fast (code 128 read as 127) | extracted array | met |
+| comparator_decision | at most 4 ns | 2.48 ns | slow, 85 °C | schematic | met |
+| msb_settling | at most 1.17 mV | 0.62 mV | tt, 85 °C | extracted array | met (also in `signoff/cdac.toml`) |
+| supply_current | at most 300 µA | 110 µA | tt | extracted array | met |
+| reference_current | reported | 32.0 µA | tt | extracted array | reported |
+| bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | schematic | met |
+| residual_offset | at most 1.5 LSB | 0.47 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
+| bridge_floor (project) | at least -100 mV | -54.7 mV | slow, -40 °C | extracted array | met |
+| bridge_seam (project) | -0.25 to 0.25 LSB | -0.107 LSB | fast | extracted array | met |
+| trim_step (project) | 0.54 to 0.66 mV | 0.582 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
+| bit_window (project) | at most 1.17 mV | 0.19 mV | slow | extracted array | met |
+| comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
+| msb_settling_low_supply (project) | at most 1.17 mV | 0.63 mV | fast at 1.62 V, 85 °C | extracted array | met |
+| bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
+| sndr, dnl, inl, model_agreement | | not measured | | | pending: the model is not built |
+| logic_bench, logic_reset, logic timing and routing | | not measured | | | pending: logic bench and flow not built |
 
-Timing (R9): a typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 18 s of one core: the convert bench's 6.5 µs ran in 233 s at tt (`signoff sim signoff/gansa.toml convert --corner tt`). The spec check of that `signoff run` took 935 s and the whole CI run (`.ci/run`, empty HOME) 941 s on 8 cores, under the 30 minutes that the plan allows.
+The whole CI run took 1313 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1275 s of it. A helper's design-bench simulations shared the cores during that run. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
+
+| Bench | Runs | Longest run (s) | Core time (min) |
+|---|---|---|---|
+| dac_settling (array alone) | 6 | 26 | 2.5 |
+| comparator | 8 | 4 | 0.5 |
+| convert | 3 | 285 | 13.2 |
+| dac_settling | 8 | 31 | 3.6 |
+| seam | 3 | 10 | 0.4 |
+| startup | 8 | 5 | 0.4 |
+| supply | 1 | 784 | 13.1 |
+| trim | 18 | 400 | 101.4 |
+| window | 1 | 462 | 7.7 |
+| all | | | 142.7 |
+
+The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 22 s of one core (convert's 6.5 µs took 285 s at tt in that run), and the trim bench is the largest share of CI.
+
+## Layout
+
+![Capacitor array, 105.7 x 57.6 um](doc/cdac_layout.png)
+
+The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS generators. The MSB section (32 units with vx on top) and the LSB section (16 units with y on top) are each common-centroid in a full ring of dummies, with the bridge between them. vx and y run on metal 4 over their own sections. y stays wholly inside the cell, and vx leaves it on the left, away from y. The LSB plate wires come down under their own section only. The switches sit in rows along the bottom edge with their wells and taps. The bridge was resized from the extraction: Cpy = 31.3 fF and Cxy = 1.23 fF give Cb = 22.0 fF (3 x 3.34 um) by Cb + Cxy = (16 Cu + Cpy) / 15, against one 19.85 fF unit sized for the estimated 10 fF and 2 fF.
 
 ## Sign-off
 
@@ -48,7 +75,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the logic and the array's layout and converts ten DC inputs at typical on the transistors, printing each frame's ideal code and the converter's code (about 4 minutes of one core) |
+| `make convert` | Builds the logic and the array's layout and converts ten DC inputs at typical on the transistors, printing each frame's ideal code and the converter's code (about 5 minutes of one core) |
 | `make layout` | Draws the capacitor array from `layout/cdac.tcl` in Magic, into `build/gds/cdac.gds` |
 | `make test` | Python tests, logic tests, planted trim bugs, the layout, then the whole `signoff run` of the array and of the converter |
 | `make crossings` | Runs each block's shortest bench and the converter at the crossings of the ranges, outside CI (about 25 minutes on two cores); the figures are in `doc/crossings.md` |
@@ -74,8 +101,10 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 
 Everything not met or not built is in `signoff/pending`, with its reason. In short:
 
-- The real-number model and its rows, the model against transistors, the logic's self-checking bench and its OpenROAD flow are not built yet.
-- The capacitor array is not drawn yet, so msb_settling and the bridge are judged on the schematic with estimated wire loads.
-- Planted faults, the datasheet and the crossing runs are not done yet.
-- The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (`signoff sim` headroom at each corner, schematic, 24 December 2026). Neither is a locked row.
-- The trim bench takes about 6 minutes a sample on one core (`signoff sim` trim at tt), over the plan's budget; its 18 runs fit in CI because signoff runs them side by side.
+- The real-number model and its rows, the model against transistors, the logic's self-checking bench and its OpenROAD flow, the planted faults in circuits and logic, and the datasheet are not built yet.
+- At fast the converter reads the centre of code 128 as 127 (convert bench in the CI run above), a 1 LSB error at the 127 to 128 carry within the 1.5 LSB limit. tt and slow read every code right. Its cause is not traced yet.
+- The wider top-plate switches of the distortion fix raised the sampler bench's largest plate time constant from 0.105 to 0.219 ns at tt (0.181 and 0.206 ns at slow and fast), over the plan's first-cut 0.18 ns, with a spread of at most 0.027 ns against the 0.3 ns that design review case R1 allows (`signoff sim signoff/gansa.toml sampler --corner slow,tt,fast`, extracted array). The sampler bench feeds no row.
+- The trim range is 31 steps each side: 18.0 to 18.3 mV at fast, 18.6 to 19.1 mV at tt and 19.3 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by about 3 %. It covers the untrimmed offsets seen, -1.4 to 7.1 mV. The step itself is held by the trim_step row.
+- Magic puts about 1.39 fF between the two plates of every MIM unit beside the kit's MIM device, which the device model may already hold. It is the same on every unit and on the bridge, so the ratios hold, and the bridge is sized against it as extracted.
+- The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench at each corner, schematic). Neither is a locked row.
+- The trim bench takes about 6 minutes a sample on one core, over the plan's budget; its 18 runs fit in CI because signoff runs them side by side.

@@ -108,3 +108,22 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 - Seen: the first extraction of the drawn array (bridge of one 3 x 3 µm unit) gave Cpy = 31.2 fF and Cxy = 1.11 fF against the estimated 10 fF and 2 fF (`signoff extract signoff/cdac.toml cdac`).
 - Cause: the extraction puts 1.39 fF between the plates of every unit beside its MIM device, which makes 20.7 fF from y to the LSB plates, and the bars that join the top plates add 9.1 fF to ground.
 - Fix: Cb + Cxy = (16 Cu + Cpy) / 15 gives Cb = 22.0 fF, a 3 x 3.34 µm MIM. The seam bench on the extracted array then gave -0.048 LSB at tt (`signoff sim signoff/gansa.toml seam --corner tt`).
+
+## Second harmonic near Nyquist at slow
+
+- Seen: the tracking bench (`make distortion`, schematic with the extracted array) gave a second harmonic of -55.0 dBc on the held samples of a -1 dBFS sine at 968.75 kHz at slow, against -92.0 dBc for a 31.25 kHz sine at slow and -71.8 dBc near Nyquist at tt. The held sample lagged the input by 2.76 ns at slow. A transistor run of the whole converter had shown -58 dBc at slow and -69 dBc at tt.
+- Cause: when tracking starts, the charge that vx held for the last sample moves through the top-plate switch into vcom. The divider (15 kΩ with 8 pF) still holds part of that kick when the next sample is taken, so vcom at the sampling instant moved by 79 mV peak to peak near Nyquist and by 5 mV for the slow sine. The kick changes the overdrive of the top-plate switch, and so its resistance, while the tracking current C·dvin/dt flows through it. The held charge then carries the product of the last step and the input slope, which grows with the input rate. The gate edge is not the cause: it falls in 38 ps at slow, and an ideal 8 ps edge changed nothing.
+
+Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist sine (`signoff sim design/distortion.toml tracking --corner slow --at swap=N`, or `--at track_fall=10p` for the edge; the halved divider was a copy of the cell):
+
+| Replaced | Second harmonic |
+|---|---|
+| nothing | -55.0 dBc |
+| vcom from an ideal source | -76.6 dBc |
+| boot ideal at vin + vdd | -55.1 dBc |
+| latch held in reset | -55.0 dBc |
+| gate edge ideal, 8 ps | -55.0 dBc |
+| last sample taken as mid-scale (swap 4) | -60.5 dBc |
+| divider resistors halved | -58.7 dBc |
+
+- Fix: the top-plate switches XMX and XMR are W 4 µm, and the second stage of their buffer is doubled. At slow the lag fell to 0.65 ns and the second harmonic to -70.7 dBc near Nyquist and -92.5 dBc for the slow sine, and at tt to -83.3 dBc and -98.4 dBc. The vcom kick is unchanged, and what remains of the harmonic scales with it. Halving the divider's resistors would gain another 3.7 dB for 20 µA more from vref, so it was not taken. The comparator, msb_settling and bridge_floor rows still pass at every corner, and convert gives no code error at slow.
