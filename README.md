@@ -20,44 +20,44 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit 72c4e6e, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit 31a0aaa, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | convert_typical | at most 1.5 LSB | 0 LSB | tt | extracted array | met |
-| convert_corners | at most 1.5 LSB | 1 LSB | fast (code 128 read as 127) | extracted array | met |
+| convert_corners | at most 1.5 LSB | 0 LSB | tt, slow (45 % duty), fast | extracted array | met |
 | comparator_decision | at most 4 ns | 2.48 ns | slow, 85 °C | schematic | met |
 | msb_settling | at most 1.17 mV | 0.62 mV | tt, 85 °C | extracted array | met (also in `signoff/cdac.toml`) |
 | supply_current | at most 300 µA | 110 µA | tt | extracted array | met |
 | reference_current | reported | 32.0 µA | tt | extracted array | reported |
 | bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | schematic | met |
-| residual_offset | at most 1.5 LSB | 0.47 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
-| bridge_floor (project) | at least -100 mV | -54.7 mV | slow, -40 °C | extracted array | met |
+| residual_offset | at most 1.5 LSB | 0.56 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
+| bridge_floor (project) | at least -100 mV | -54.9 mV | slow, -40 °C | extracted array | met |
 | bridge_seam (project) | -0.25 to 0.25 LSB | -0.107 LSB | fast | extracted array | met |
-| trim_step (project) | 0.54 to 0.66 mV | 0.582 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
+| trim_step (project) | 0.54 to 0.66 mV | 0.569 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
 | bit_window (project) | at most 1.17 mV | 0.19 mV | slow | extracted array | met |
 | comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
-| msb_settling_low_supply (project) | at most 1.17 mV | 0.63 mV | fast at 1.62 V, 85 °C | extracted array | met |
+| msb_settling_low_supply (project) | at most 1.17 mV | 0.64 mV | fast at 1.62 V, 85 °C | extracted array | met |
 | bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
 | sndr, dnl, inl, model_agreement | | not measured | | | pending: the model is not built |
 | logic_bench, logic_reset, logic timing and routing | | not measured | | | pending: logic bench and flow not built |
 
-The whole CI run took 1313 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1275 s of it. A helper's design-bench simulations shared the cores during that run. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
+The whole CI run took 1150 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1111 s of it. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| dac_settling (array alone) | 6 | 26 | 2.5 |
-| comparator | 8 | 4 | 0.5 |
-| convert | 3 | 285 | 13.2 |
-| dac_settling | 8 | 31 | 3.6 |
-| seam | 3 | 10 | 0.4 |
-| startup | 8 | 5 | 0.4 |
-| supply | 1 | 784 | 13.1 |
-| trim | 18 | 400 | 101.4 |
-| window | 1 | 462 | 7.7 |
-| all | | | 142.7 |
+| dac_settling (array alone) | 6 | 28 | 2.3 |
+| comparator | 8 | 4 | 0.4 |
+| convert | 3 | 254 | 12.4 |
+| dac_settling | 8 | 25 | 3.1 |
+| seam | 3 | 6 | 0.2 |
+| startup | 8 | 4 | 0.4 |
+| supply | 1 | 689 | 11.5 |
+| trim | 18 | 301 | 82.4 |
+| window | 1 | 396 | 6.6 |
+| all | | | 119.4 |
 
-The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 22 s of one core (convert's 6.5 µs took 285 s at tt in that run), and the trim bench is the largest share of CI.
+The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 20 s of one core (convert's 6.5 µs took 254 s at worst in that run), and the trim bench is the largest share of CI.
 
 ## Layout
 
@@ -67,7 +67,7 @@ The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed on the build machine. It runs every bench of `signoff/gansa.toml` at the specification's corners and holds each figure to the specification's limits, which are the locked copy in `signoff/gansa.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
+The project needs the sign-off command `signoff`, installed on the build machine. `signoff/cdac.toml` holds the drawn array to zero DRC errors, an LVS match and its settling row on the extraction, and checks that its planted layout fault is caught. `signoff/gansa.toml` runs every bench of the converter at the specification's corners, with the array simulated from its extraction, and holds each figure to the specification's limits. The limits are the locked copies in `signoff/cdac.limits.toml` and `signoff/gansa.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
 
 ## Use
 
@@ -102,9 +102,9 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 Everything not met or not built is in `signoff/pending`, with its reason. In short:
 
 - The real-number model and its rows, the model against transistors, the logic's self-checking bench and its OpenROAD flow, the planted faults in circuits and logic, and the datasheet are not built yet.
-- At fast the converter reads the centre of code 128 as 127 (convert bench in the CI run above), a 1 LSB error at the 127 to 128 carry within the 1.5 LSB limit. tt and slow read every code right. Its cause is not traced yet.
-- The wider top-plate switches of the distortion fix raised the sampler bench's largest plate time constant from 0.105 to 0.219 ns at tt (0.181 and 0.206 ns at slow and fast), over the plan's first-cut 0.18 ns, with a spread of at most 0.027 ns against the 0.3 ns that design review case R1 allows (`signoff sim signoff/gansa.toml sampler --corner slow,tt,fast`, extracted array). The sampler bench feeds no row.
-- The trim range is 31 steps each side: 18.0 to 18.3 mV at fast, 18.6 to 19.1 mV at tt and 19.3 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by about 3 %. It covers the untrimmed offsets seen, -1.4 to 7.1 mV. The step itself is held by the trim_step row.
+- The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127 for a cause not traced yet. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right (failure log).
+- The 2 µm top-plate switches of the distortion fix raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows (`signoff sim signoff/gansa.toml sampler --corner slow,tt,fast`, extracted array). The sampler bench feeds no row.
+- The trim range is 31 steps each side: 17.6 to 18.5 mV at fast, 18.6 to 19.1 mV at tt and 19.4 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by up to 5 %. It covers the untrimmed offsets seen, -1.7 to 6.8 mV. The step itself is held by the trim_step row.
 - Magic puts about 1.39 fF between the two plates of every MIM unit beside the kit's MIM device, which the device model may already hold. It is the same on every unit and on the bridge, so the ratios hold, and the bridge is sized against it as extracted.
 - The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench at each corner, schematic). Neither is a locked row.
 - The trim bench takes about 6 minutes a sample on one core, over the plan's budget; its 18 runs fit in CI because signoff runs them side by side.

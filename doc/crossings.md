@@ -14,7 +14,7 @@ ff_hot_low keeps the fast corner's low resistors and capacitors, so it differs f
 
 `make crossings` calls `signoff sim design/crossings.toml BENCH --corner ff_hot_low,ff_high_rc,ss_low_rc -j 2 --out build/crossings/BENCH` for comparator, dac_settling, sampler, headroom, startup and convert, and runs headroom once more at every crossing and at tt, slow and fast, each at -40, 27 and 85 °C, into `build/crossings/headroom_temperatures`. A run's folder is `build/crossings/BENCH/spec/BENCH/CORNER`, with `_temp_T` added where a row or the sweep sets the temperature. The target goes on past a failed run and fails at the end. Convert took about 4 minutes a crossing.
 
-The figures below come from the second `make crossings`, on commit 056d0e1, with the capacitor array extracted from its layout (the dac_settling, sampler and convert runs) and every other block on the schematic. The first run, on the schematic with estimated wire loads before the array was drawn, gave the same comparator, start-up and headroom figures. Its array figures were an MSB error of at most 0.710 mV, a y floor of -85.5 mV at worst, a largest sampler time constant of 0.217 ns and no code error.
+The comparator, start-up and headroom figures below come from the second `make crossings`, on commit 056d0e1, with every block they hold on the schematic. The dac_settling, sampler and convert figures come from `signoff sim design/crossings.toml convert dac_settling sampler --corner ff_hot_low,ff_high_rc,ss_low_rc` on commit 31a0aaa, with the capacitor array extracted from its layout and the 2 µm top-plate switches of the distortion fix; their run folders are named as in that command's output folder. The first run, on the schematic with estimated wire loads before the array was drawn, gave the same comparator, start-up and headroom figures. Its array figures were an MSB error of at most 0.710 mV, a y floor of -85.5 mV at worst, a largest sampler time constant of 0.217 ns and no code error. With 4 µm top-plate switches (commit 056d0e1 plus that change) convert read code 128 as 127 at ff_high_rc, which is one reason the switches are 2 µm.
 
 ## Results
 
@@ -37,12 +37,12 @@ Every strobe decided correctly (wrong_decisions = 0).
 
 | Crossing | Temperature | MSB error (mV) | Lowest y (mV) | Run (extracted array) |
 |---|---|---|---|---|
-| ff_hot_low | -40 °C | 0.625 | -47.8 | dac_settling/spec/dac_settling/ff_hot_low_temp_-40 |
-| ff_hot_low | 85 °C | 0.645 | -45.0 | dac_settling/spec/dac_settling/ff_hot_low_temp_85 |
-| ff_high_rc | -40 °C | 0.441 | -64.2 | dac_settling/spec/dac_settling/ff_high_rc_temp_-40 |
-| ff_high_rc | 85 °C | 0.494 | -60.8 | dac_settling/spec/dac_settling/ff_high_rc_temp_85 |
-| ss_low_rc | -40 °C | 0.223 | -46.0 | dac_settling/spec/dac_settling/ss_low_rc_temp_-40 |
-| ss_low_rc | 85 °C | 0.744 | -42.2 | dac_settling/spec/dac_settling/ss_low_rc_temp_85 |
+| ff_hot_low | -40 °C | 0.622 | -47.8 | dac_settling/spec/dac_settling/ff_hot_low_temp_-40 |
+| ff_hot_low | 85 °C | 0.641 | -45.0 | dac_settling/spec/dac_settling/ff_hot_low_temp_85 |
+| ff_high_rc | -40 °C | 0.439 | -64.1 | dac_settling/spec/dac_settling/ff_high_rc_temp_-40 |
+| ff_high_rc | 85 °C | 0.492 | -60.7 | dac_settling/spec/dac_settling/ff_high_rc_temp_85 |
+| ss_low_rc | -40 °C | 0.232 | -45.9 | dac_settling/spec/dac_settling/ss_low_rc_temp_-40 |
+| ss_low_rc | 85 °C | 0.739 | -42.1 | dac_settling/spec/dac_settling/ss_low_rc_temp_85 |
 
 **Bias start-up** (bias_startup, at most 10 µs)
 
@@ -61,9 +61,9 @@ The settling figure is the 100 ns ramp's. The 100 µs ramp was already inside th
 
 | Crossing | Full-scale error after 115 ns (LSB) | Largest plate time constant (ns) | Spread over 0 to 1.2 V (ns) | Run (extracted array) |
 |---|---|---|---|---|
-| ff_hot_low | 0.0034 | 0.101 | 0.001 | sampler/spec/sampler/ff_hot_low |
-| ff_high_rc | 0.0047 | 0.113 | 0.002 | sampler/spec/sampler/ff_high_rc |
-| ss_low_rc | 0.0013 | 0.097 | 0.003 | sampler/spec/sampler/ss_low_rc |
+| ff_hot_low | 0.0043 | 0.118 | 0.002 | sampler/spec/sampler/ff_hot_low |
+| ff_high_rc | 0.0055 | 0.174 | 0.020 | sampler/spec/sampler/ff_high_rc |
+| ss_low_rc | 0.0013 | 0.110 | 0.005 | sampler/spec/sampler/ss_low_rc |
 
 **Preamp headroom** (no row, at each crossing's own temperature)
 
@@ -85,7 +85,7 @@ The settling figure is the 100 ns ramp's. The 100 µs ramp was already inside th
 
 - The comparator is slowest at ss_low_rc and 85 °C, at 3.36 ns against 2.48 ns at the slow corner (same bench, `signoff sim design/crossings.toml comparator --corner tt,slow,fast`). The comparator holds no MIM, so in this bench the two differ only in the poly resistance. The constant-gm bias then runs 41 % more current, and the preamp's output, which is the latch's input common mode, sits at 0.74 V instead of 0.70 V at 85 °C (headroom bench), which leaves the PMOS-input latch less gate drive. This is the least margin found, 0.64 ns.
 - Low supply costs the comparator more than anything else on ff. ff_hot_low decides in 1.80 ns against 0.52 ns at the fast corner.
-- The sampler's largest time constant on the extracted array is 0.113 ns at ff_high_rc, and its spread over the input range 0.002 ns. The same bench gives 0.105 and 0.109 ns on the extracted array at tt and fast against 0.120 and 0.192 ns on the schematic (`signoff sim signoff/gansa.toml sampler --corner tt,fast`, with and without `--schematic`). The extracted devices have the schematic's sizes and junction areas, so the difference lies in the extracted wiring capacitance. It has not been traced further. Both stay well inside the 0.3 ns spread that case R1 of the design review allows.
+- The sampler's largest time constant on the extracted array is 0.174 ns at ff_high_rc, and its spread over the input range 0.020 ns. Before the distortion fix widened the top-plate switches, the extracted array gave 0.105 and 0.109 ns at tt and fast against 0.120 and 0.192 ns on the schematic with estimated loads (`signoff sim signoff/gansa.toml sampler --corner tt,fast`, with and without `--schematic`). The extracted devices have the schematic's sizes and junction areas, so that difference lies in the extracted wiring capacitance, and it has not been traced further. Every spread stays well inside the 0.3 ns that case R1 of the design review allows.
 - The preamp tail has its least headroom at ss_low_rc and -40 °C (0.164 V above Vdsat against 0.191 V at slow), because the low resistors raise the tail current to 78 µA.
 
 ## Well current against tail current

@@ -126,4 +126,10 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 | last sample taken as mid-scale (swap 4) | -60.5 dBc |
 | divider resistors halved | -58.7 dBc |
 
-- Fix: the top-plate switches XMX and XMR are W 4 µm, and the second stage of their buffer is doubled. At slow the lag fell to 0.65 ns and the second harmonic to -70.7 dBc near Nyquist and -92.5 dBc for the slow sine, and at tt to -83.3 dBc and -98.4 dBc. The vcom kick is unchanged, and what remains of the harmonic scales with it. Halving the divider's resistors would gain another 3.7 dB for 20 µA more from vref, so it was not taken. The comparator, msb_settling and bridge_floor rows still pass at every corner, and convert gives no code error at slow.
+- Fix: the top-plate switches XMX and XMR are W 2 µm, and the second stage of their buffer is doubled. At slow the lag fell to 1.24 ns and the second harmonic to -63.6 dBc near Nyquist and -92.6 dBc for the slow sine (`signoff sim design/distortion.toml tracking --corner slow`, extracted array). The first fix took them to 4 µm, which gave -70.7 dBc at slow and -83.3 dBc at tt, but cost a code at fast (next entry). The vcom kick is unchanged, and what remains of the harmonic scales with it. Halving the divider's resistors would gain another 3.7 dB for 20 µA more from vref, so it was not taken.
+
+## Code 128 read as 127 at fast with 4 µm top-plate switches
+
+- Seen: with the top-plate switches at 4 µm, the convert bench read the centre of code 128 as 127 at fast and at ff with high resistors and capacitors, 1 LSB of error within the 1.5 LSB limit (whole `signoff run` in CI at commit 72c4e6e, and `signoff sim design/crossings.toml convert`, extracted array). Every other code was right, and tt and slow read every code right.
+- Cause: not traced. The same bench at fast read every code right with the switches at 1 µm and at 2 µm, so the wider switches moved the 127 to 128 transition by over half an LSB at fast.
+- Fix: the switches are 2 µm, which gave 0 LSB at fast and at ff with high passives (`signoff sim signoff/gansa.toml convert --corner fast`, `signoff sim design/crossings.toml convert --corner ff_high_rc`, extracted array) and -63.6 dBc of second harmonic at slow.
