@@ -207,7 +207,7 @@ foreach section {msb lsb} {
 # One column a slice: sampler NMOS and PMOS, vref PMOS, ground NMOS, drains joined by the
 # plate's metal3 drop. Sources reach their strip by a metal1 jog left of the gate contacts.
 # The gate contacts get metal1 beyond the generator's pad to meet the minimum area.
-proc device {kind name w x y} {
+proc device {kind name w x y strip} {
     global devices
     set key "$kind $w"
     if {![info exists devices($key)]} {
@@ -220,6 +220,8 @@ proc device {kind name w x y} {
     set far [expr {$near + 0.31}]
     rect m1 [expr {$x - 0.145}] [expr {$y + $near}] [expr {$x + 0.145}] [expr {$y + $far}]
     rect m1 [expr {$x - 0.145}] [expr {$y - $far}] [expr {$x + 0.145}] [expr {$y - $near}]
+    drain_stack $x $y
+    source_jog $x $y $strip
 }
 
 proc drain_stack {x y} {
@@ -252,25 +254,17 @@ foreach section {msb lsb} {
         set x [expr {$first + [lsearch $slices $slice] * $slice_pitch}]
         rect m3 [expr {$x + 0.02}] [expr {$nr_y - 0.2}] [expr {$x + 0.42}] [expr {$line_y($section,p$bit) + 0.2}]
 
-        device nfet_01v8 XMNR$bit $down $x $nr_y
-        drain_stack $x $nr_y
-        source_jog $x $nr_y $vss_strip
+        device nfet_01v8 XMNR$bit $down $x $nr_y $vss_strip
         gate_label low$bit nfet $down $x $nr_y
 
-        device pfet_01v8 XMPR$bit $up $x $pr_y
-        drain_stack $x $pr_y
-        source_jog $x $pr_y $vref_strip
+        device pfet_01v8 XMPR$bit $up $x $pr_y $vref_strip
         gate_label ref$bit pfet $up $x $pr_y
 
         if {$sampler eq "-"} continue
-        device pfet_01v8 XMPS$bit $sampler $x $ps_y
-        drain_stack $x $ps_y
-        source_jog $x $ps_y $vin_strip
+        device pfet_01v8 XMPS$bit $sampler $x $ps_y $vin_strip
         gate_label startb$bit pfet $sampler $x $ps_y
 
-        device nfet_01v8_lvt XMNS$bit $sampler $x $ns_y
-        drain_stack $x $ns_y
-        source_jog $x $ns_y $vin_strip
+        device nfet_01v8_lvt XMNS$bit $sampler $x $ns_y $vin_strip
         set yg [expr {$ns_y + $sampler / 2.0 + 0.2}]
         rect m1 [expr {$x - 0.145}] $yg [expr {$x + 0.145}] [expr {$boot_bus + 0.25}]
         via via1 $x $boot_bus
@@ -278,11 +272,9 @@ foreach section {msb lsb} {
 }
 
 # y switch in the sampler row, just under the array, its drain stacked up to the y strap
-device nfet_01v8 XMY 0.42 $y_switch_x $ns_y
-drain_stack $y_switch_x $ns_y
+device nfet_01v8 XMY 0.42 $y_switch_x $ns_y $sampler_tap
 rect m3 [expr {$y_right - 0.25}] [expr {$ns_y - 0.25}] [expr {$y_right + 0.25}] [expr {$ns_y + 0.25}]
 via via3 $y_right $ns_y
-source_jog $y_switch_x $ns_y $sampler_tap
 gate_label track nfet 0.42 $y_switch_x $ns_y
 
 # WELLS, TAPS AND STRIPS
