@@ -7,8 +7,8 @@ import sys
 SUPPLY_PINS = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
 
 
-def read_pin_orders(spice_path):
-    orders = {}
+def logical_lines(spice_path):
+    """Lines of a SPICE file with their continuations joined."""
     lines = []
     with open(spice_path) as spice:
         for line in spice:
@@ -17,7 +17,12 @@ def read_pin_orders(spice_path):
                 lines[-1] += " " + line[1:]
             else:
                 lines.append(line)
-    for line in lines:
+    return lines
+
+
+def read_pin_orders(spice_path):
+    orders = {}
+    for line in logical_lines(spice_path):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt":
             orders[fields[1]] = [pin for pin in fields[2:] if "=" not in pin]

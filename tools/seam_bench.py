@@ -4,6 +4,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from gates_spice import logical_lines  # noqa: E402
+
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
@@ -37,16 +40,8 @@ def number(text):
 
 def cdac_lines(path):
     """Logical lines of the cdac subcircuit, continuations joined."""
-    lines = []
-    with open(path) as handle:
-        for raw in handle:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
     body = None
-    for line in lines:
+    for line in logical_lines(path):
         words = line.split()
         if not words:
             continue
