@@ -87,19 +87,19 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 
 ## Generator gate pads under minimum area
 
-- Seen: Magic's DRC gave 180 metal 1 minimum-area errors (met1.6) on the first GDS of the array.
+- Seen: Magic's DRC gave 180 metal 1 minimum-area errors (met1.6) on the first GDS of the array (`signoff run signoff/cdac.toml`, drc, 25 December 2026).
 - Cause: the MOS generator's gate-contact pads are about 0.067 µm² when nothing extends them, against 0.083 µm².
 - Fix: the layout script draws 0.31 µm of metal 1 beyond every gate pad. DRC then gave no errors.
 
 ## Metal 2 notches at the vias
 
-- Seen: six metal 2 spacing errors (met2.2) in the array's wiring channel.
+- Seen: six metal 2 spacing errors (met2.2) in the array's wiring channel (`signoff run signoff/cdac.toml`, drc, 25 December 2026).
 - Cause: via pads wider than the 0.3 µm lines left notches between neighbours.
 - Fix: channel lines and unit stubs are 0.4 µm wide. DRC then gave no errors.
 
 ## Bridge length snapped by the generator
 
-- Seen: a bridge of L = 3.365 µm came out 3.37 µm long in the layout.
+- Seen: a bridge of L = 3.365 µm came out 3.37 µm long in the layout (`signoff extract signoff/cdac.toml cdac`, 25 December 2026).
 - Cause: the MIM generator centres the device on the 5 nm grid, so L must be a multiple of 0.01 µm.
 - Fix: L = 3.34 µm, which leaves -0.03 fF of Cb + Cxy against the target.
 
