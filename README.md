@@ -20,7 +20,7 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit 31a0aaa, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit c2cf2b1, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -35,29 +35,29 @@ Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.t
 | bridge_floor (project) | at least -100 mV | -54.9 mV | slow, -40 °C | extracted array | met |
 | bridge_seam (project) | -0.25 to 0.25 LSB | -0.107 LSB | fast | extracted array | met |
 | trim_step (project) | 0.54 to 0.66 mV | 0.569 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
-| bit_window (project) | at most 1.17 mV | 0.19 mV | slow | extracted array | met |
+| bit_window (project) | at most 1.17 mV | 0.19 mV | slow, -40 °C | extracted array | met |
 | comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
 | msb_settling_low_supply (project) | at most 1.17 mV | 0.64 mV | fast at 1.62 V, 85 °C | extracted array | met |
 | bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
 | sndr, dnl, inl, model_agreement | | not measured | | | pending: the model is not built |
 | logic_bench, logic_reset, logic timing and routing | | not measured | | | pending: logic bench and flow not built |
 
-The whole CI run took 1150 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1111 s of it. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
+The whole CI run took 1054 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1011 s of it. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| dac_settling (array alone) | 6 | 28 | 2.3 |
+| dac_settling (array alone) | 6 | 32 | 2.5 |
 | comparator | 8 | 4 | 0.4 |
-| convert | 3 | 254 | 12.4 |
-| dac_settling | 8 | 25 | 3.1 |
-| seam | 3 | 6 | 0.2 |
-| startup | 8 | 4 | 0.4 |
-| supply | 1 | 689 | 11.5 |
-| trim | 18 | 301 | 82.4 |
-| window | 1 | 396 | 6.6 |
-| all | | | 119.4 |
+| convert | 3 | 252 | 12.1 |
+| dac_settling | 8 | 31 | 3.3 |
+| seam | 3 | 4 | 0.2 |
+| startup | 8 | 3 | 0.4 |
+| supply | 1 | 546 | 9.1 |
+| trim | 18 | 265 | 72.0 |
+| window | 2 | 345 | 11.4 |
+| all | | | 111.3 |
 
-The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 20 s of one core (convert's 6.5 µs took 254 s at worst in that run), and the trim bench is the largest share of CI.
+The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 20 s of one core (convert's 6.5 µs took 252 s at worst in that run), and the trim bench is the largest share of CI.
 
 ## Layout
 
