@@ -19,7 +19,7 @@ convert: logic layout
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^frame' $(CONVERT_LOG)
 
-test: logic layout test-python test-logic test-logic-cosim signoff
+test: logic layout test-python test-logic test-logic-model test-logic-cosim signoff
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

@@ -16,7 +16,7 @@ LOGIC_IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
 
 .PHONY: logic test-logic test-logic-cosim
 
-logic: $(LOGIC_BUILD)/gansa_logic.vvp $(LOGIC_BUILD)/gansa_logic_gates.spice
+logic: $(LOGIC_BUILD)/gansa_logic.vvp $(LOGIC_BUILD)/gansa_logic_gates.spice $(LOGIC_BUILD)/gansa_logic_gates.v
 
 # D_COSIM IMAGE
 $(LOGIC_BUILD)/gansa_logic.vvp: $(LOGIC_RTL) rtl/gansa_logic_cosim.sv
@@ -34,9 +34,11 @@ LOGIC_SYNTH = read_liberty -lib $(LOGIC_LIBERTY); \
   opt_clean -purge; \
   check -assert; \
   tee -q -o $(LOGIC_BUILD)/gansa_logic_gates.stat stat -liberty $(LOGIC_LIBERTY); \
-  write_json $(LOGIC_BUILD)/gansa_logic_gates.json
+  write_json $(LOGIC_BUILD)/gansa_logic_gates.json; \
+  write_verilog -noattr -noexpr -nohex -nodec $(LOGIC_BUILD)/gansa_logic_gates.v
 
-$(LOGIC_BUILD)/gansa_logic_gates.json: $(LOGIC_RTL)
+# The OpenROAD flow hardens the Verilog copy, so it places the gates that the benches simulate.
+$(LOGIC_BUILD)/gansa_logic_gates.json $(LOGIC_BUILD)/gansa_logic_gates.v &: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $(LOGIC_BUILD)/yosys.log -p '$(LOGIC_SYNTH)'
 
@@ -50,6 +52,19 @@ $(LOGIC_BUILD)/gansa_logic_tb.vvp: $(LOGIC_RTL) tests/logic/gansa_logic_tb.sv
 
 test-logic: $(LOGIC_BUILD)/gansa_logic_tb.vvp
 	vvp -n $<
+
+# MODEL BENCH IN ICARUS
+LOGIC_MODEL := model/gansa_frontend.sv model/gansa_model.sv
+LOGIC_MODEL_PARAMS := tests/cases/model_ideal.params
+
+.PHONY: test-logic-model
+
+$(LOGIC_BUILD)/gansa_model_tb.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) tests/logic/gansa_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog $(LOGIC_IVERILOG_FLAGS) -s gansa_model_tb -o $@ $^
+
+test-logic-model: $(LOGIC_BUILD)/gansa_model_tb.vvp $(LOGIC_MODEL_PARAMS)
+	vvp -n $< +params=$(LOGIC_MODEL_PARAMS)
 
 # D_COSIM TEST IN NGSPICE
 # signoff puts the project root in place of $ROOT. Outside it we write copies

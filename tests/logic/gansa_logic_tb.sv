@@ -24,6 +24,7 @@ module gansa_logic_tb;
   logic       valid;
 
   int errors = 0;
+  int unknown_outputs = 0;  // x or z on an output after time 0, also in errors
   int checked = 0;      // valid codes checked in this case
   int edges = 0;        // rising edges since rst_n was released
   int first_valid = 0;  // edge count of the first valid in this case
@@ -83,13 +84,22 @@ module gansa_logic_tb;
     return in_reset() ? 0 : (edges - 2) % FRAME;
   endfunction
 
+  // UNKNOWN OUTPUTS
   // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so the
-  // reduction XOR is used instead. Any x or z bit makes it x.
-  always @(start or stop or sample or trim_step or valid or dac_bits or code)
-    if ($time > 0 && (^{start, stop, sample, trim_step, valid, dac_bits, code}) === 1'bx) begin
+  // reduction XOR is used instead. Any x or z bit makes it x. The outputs are
+  // checked on every change and after every clock edge, so that one stuck at
+  // x from time 0 is caught too.
+  task automatic check_known(input string when);
+    if ((^{start, stop, sample, trim_step, valid, dac_bits, code}) === 1'bx) begin
       errors++;
-      $display("ERROR %0t ps: unknown output", $time);
+      unknown_outputs++;
+      $display("ERROR %0t ps: unknown output %s (edge %0d after release)", $time, when, edges);
     end
+  endtask
+
+  always @(start or stop or sample or trim_step or valid or dac_bits or code)
+    if ($time > 0)
+      check_known("on a change");
 
   always @(negedge rst_n)
     edges = 0;
@@ -104,6 +114,7 @@ module gansa_logic_tb;
 
     index  = clock_index();
     frames = in_reset() ? 0 : (edges - 2) / FRAME;
+    check_known("after a rising edge");
 
     expect_bit(start, index == 12 || index <= 2, "start");
     expect_bit(sample, index == 12 || index <= 1, "sample");
@@ -134,6 +145,7 @@ module gansa_logic_tb;
 
   always @(negedge clk) begin
     #(PROBE);
+    check_known("after a falling edge");
     expect_bit(trim_step, clock_index() >= 2 && clock_index() <= 11 && !in_reset(), "trim_step");
   end
 
@@ -202,6 +214,7 @@ module gansa_logic_tb;
     release_now("pulse mid-conversion");
 
     $display("codes_checked = %0d", total_checked);
+    $display("unknown_outputs = %0d", unknown_outputs);
     $display("errors = %0d", errors);
     if (errors == 0)
       $display("PASS: gansa_logic reset and conversion checks");

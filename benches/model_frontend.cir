@@ -1,0 +1,31 @@
+* FRONT END OF THE MODEL BENCH
+* The array with its switches and loads as the converter has them. The frame controls,
+* the bits and vin are written by the bench as PWL sources, and so are the measures.
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 10
+Rin vin_source vin 100
+
+* ARRAY WITH ITS SWITCHES, REFERENCES, TRIM AT ZERO
+Xboot vdd 0 vin start boot bootstrap
+Xdac vdd 0 vin vref start stop b8 b7 b6 b5 b4 b3 b2 b1 b0 boot track vx y dac
+Xtop vdd 0 sample vcom vx refn track sample_switch
+Xvcom vref 0 vcom vcom_divider
+Xtaps vref 0 t1 t2 trim_divider
+Xtrim vdd 0 t1 t2 trim_step 0 0 0 0 0 0 refn trim_array
+
+* LOAD: THE PREAMP, ITS LATCH HELD IN RESET
+* A strobing latch would kick vx through the preamp at every falling edge.
+Xbias vdd 0 vbp bias
+Xpre vdd 0 vx refn vbp outp outn preamp
+Xlatch vdd 0 outp outn vdd above decision latch
+Cabove above 0 5f
+Cdecision decision 0 5f
+
+* CHARGE FOR THE CAPACITANCE OF VX AND REFN
+* 10 fC into each node once the plates have been stepped: the sampled kT/C noise
+* follows from the step that it gives.
+Iqx 0 vx pwl(0 0 {tq} 0 {tq + 0.1n} 10u {tq + 1.1n} 10u {tq + 1.2n} 0)
+Iqr 0 refn pwl(0 0 {tq + 30n} 0 {tq + 30.1n} 10u {tq + 31.1n} 10u {tq + 31.2n} 0)

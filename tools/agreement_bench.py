@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import model_blocks as blocks  # noqa: E402
+import model_bench  # noqa: E402
+
+# Code centres: zero, either side of Vcom, either side of the bridge's seam and of the
+# next carry, and full scale.
+CODES = [0, 255, 256, 15, 16, 31, 32, 511]
+WARMUP = 1  # the first valid frame takes its input during reset
+RELEASE = 20.75 * blocks.PERIOD
+FIRST = RELEASE + 22 * blocks.PERIOD  # clock 6 of the first valid frame
+EDGE = 0.3e-9
+
+
+def level(code):
+    return (code + 0.5) * blocks.LSB
+
+
+def converter_deck(path, includes, fragment, levels):
+    """The converter on transistors, vin held at each level for one frame."""
+    points = [(0.0, levels[0])]
+    for index, value in enumerate(levels[1:], start=1):
+        change = FIRST + (index - 1) * blocks.FRAME
+        points += [(change, levels[index - 1]), (change + EDGE, value)]
+    stop = FIRST + (len(levels) - 1) * blocks.FRAME + 1.2 * blocks.FRAME
+    pwl = " ".join(f"{time:.6e} {value:.9g}" for time, value in points)
+    bits = " ".join(f"code{bit}" for bit in range(8, -1, -1))
+
+    with open(path, "w") as deck:
+        deck.write("* Gansa agreement: DC inputs through the converter on transistors\n")
+        for include in includes:
+            deck.write(f".include {include}\n")
+        deck.write(fragment)
+        deck.write(f"\nVin vin_source 0 pwl({pwl})\n")
+        deck.write(".ic v(xdut.xanalog.y)=0.9\n")
+        deck.write(".control\nset num_threads=1\n")
+        deck.write(f"save vdd valid {bits}\n")
+        deck.write(f"tran 0.1n {stop:.6e}\n")
+        deck.write("let half = v(vdd)[0]/2\n")
+        for frame in range(1, len(levels) + 1):
+            deck.write(f"meas tran valid_at when v(valid)=$&half rise={frame}\n")
+            deck.write("let at = valid_at + 19n\n")
+            for bit in range(8, -1, -1):
+                deck.write(f"meas tran bit{bit} find v(code{bit}) at=$&at\n")
+            weighted = " + ".join(f"{1 << bit}*(bit{bit} gt half)" for bit in range(8, -1, -1))
+            deck.write(f"let code = {weighted}\n")
+            deck.write(f"echo \"transistor_code_{frame} = $&code\"\n")
+        deck.write(".endc\n.end\n")
+
+
+def logic_cell(root, folder):
+    """The d_cosim cell with the project's root in place of $ROOT, as signoff writes it."""
+    with open(os.path.join(root, "cells", "gansa_logic.spice")) as source:
+        text = source.read().replace("$ROOT", root)
+    path = os.path.join(folder, "gansa_logic.spice")
+    with open(path, "w") as copy:
+        copy.write(text)
+    return path
+
+
+def main():
+    started = time.monotonic()
+    root = os.getcwd()
+    try:
+        folder = model_bench.environment("SIGNOFF_DIR")
+        os.makedirs(folder, exist_ok=True)
+        header = os.path.abspath(model_bench.environment("SIGNOFF_HEADER"))
+        netlist = os.path.abspath(model_bench.environment("SIGNOFF_NETLIST"))
+        levels = [level(code) for code in [CODES[0]] * WARMUP + CODES]
+
+        # TRANSISTORS
+        includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
+                                        ("gansa.spice", "gansa_analog.spice", "dac.spice")]
+        includes.append(logic_cell(root, folder))
+        with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
+            text = fragment.read()
+        deck = os.path.join(folder, "agreement.cir")
+        converter_deck(deck, includes, text, levels)
+        values = blocks.run(deck, os.path.join(folder, "agreement.log"), 1500)
+        transistor = []
+        for frame in range(1, len(levels) + 1):
+            name = f"transistor_code_{frame}"
+            if name not in values:
+                raise blocks.BlockError(f"ngspice printed no {name}")
+            transistor.append(int(round(values[name])))
+        transistor = transistor[WARMUP:]
+
+        # MODEL WITH THIS CORNER'S PARAMETERS
+        parameters = model_bench.measure_blocks(folder, root)
+        params = model_bench.write_parameters(folder, parameters)
+        model = model_bench.convert_levels(folder, root, params, [level(code) for code in CODES])
+    except (blocks.BlockError, model_bench.ModelError, OSError, ValueError, KeyError) as error:
+        print(f"agreement bench failed: {error!r}", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    differences = [abs(a - b) for a, b in zip(transistor, model)]
+    for code, a, b in zip(CODES, transistor, model):
+        print(f"input code {code}: transistors {a}, model {b}", file=sys.stderr)
+    print(f"code_difference_lsb = {max(differences)}")
+    print(f"transistor_code_error_lsb = {max(abs(a - c) for a, c in zip(transistor, CODES))}")
+    print(f"model_code_error_lsb = {max(abs(b - c) for b, c in zip(model, CODES))}")
+    print(f"agreement bench took {time.monotonic() - started:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
