@@ -54,8 +54,11 @@ XMY y track vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd
 * BRIDGE
 * Cb + Cxy = (16 Cu + Cpy) / 15 with Cu = 19.85 fF (3 x 3 um) and the extracted Cpy = 31.3 fF
 * and Cxy = 1.23 fF gives Cb = 22.0 fF, W/L 3/3.34. Cpy holds the 1.39 fF that the extraction
-* puts between each LSB unit's plates beside its MIM. The bottom plate faces vx.
-XCb y vx sky130_fd_pr__cap_mim_m3_1 W=3 L=3.34 MF=1
+* puts between each LSB unit's plates beside its MIM. L is 3.37: the 0.2 fF more makes the
+* LSB section about 0.12 LSB heavier, which centres the carries of bits 5 to 8 between the
+* fast corner's bit-7 carry (+0.2 LSB) and the slow corner's bit-5 and bit-8 carries. The
+* bottom plate faces vx.
+XCb y vx sky130_fd_pr__cap_mim_m3_1 W=3 L=3.37 MF=1
 
 * UNIT CAPACITORS
 * 3 x 3 um MIM, 19.85 fF each, one instance a unit, top plate first

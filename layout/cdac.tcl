@@ -1,5 +1,5 @@
 # SIZES (um)
-set bridge_length 3.34     ;# bridge L with W = 3, from Cb + Cxy = (16 Cu + Cpy) / 15 on the extracted array
+set bridge_length 3.37     ;# bridge L with W = 3: Cb + Cxy = (16 Cu + Cpy) / 15, then 0.2 fF more
 set unit 3.0                 ;# unit MIM W = L, 19.85 fF
 set pitch_x 6.16             ;# 4.86 um of metal3 plate and contact, 1.3 um gap
 set pitch_y 4.7              ;# 3.4 um of plate, 1.3 um gap for the top-plate bars
@@ -102,7 +102,10 @@ set bridge [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit l
 # Every section is its core pattern in a full ring of dummies, both plates of a dummy on vss.
 # Each unit's plate reaches a metal1 track of its net through via2 beside the MIM, a metal2
 # stub and via1. Tracks sit under the column, so no wire of one section runs under the other.
-set track_offsets {-2.1 -1.5 -0.9 -0.3}
+# A column's third and fourth nets run under its top-plate strap and pick up coupling to it,
+# so the track order was chosen from the 48 orders of two patterns by the extracted carry
+# errors of bits 7 and 8 (0.118 and -0.114 LSB against 0.122 and -0.160 LSB before).
+set track_offsets {-2.1 -1.5 -0.3 -0.9}
 set rows [llength $msb_pattern]
 set top_row [expr {$rows + 1}]
 set bar_y [expr {$array_bottom + 0.5 * $pitch_y}]

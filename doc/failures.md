@@ -133,3 +133,10 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: with the top-plate switches at 4 µm, the convert bench read the centre of code 128 as 127 at fast and at ff with high resistors and capacitors, 1 LSB of error within the 1.5 LSB limit (whole `signoff run` in CI at commit 72c4e6e, and `signoff sim design/crossings.toml convert`, extracted array). Every other code was right, and tt and slow read every code right.
 - Cause: not traced. The same bench at fast read every code right with the switches at 1 µm and at 2 µm, so the wider switches moved the 127 to 128 transition by over half an LSB at fast.
 - Fix: the switches are 2 µm, which gave 0 LSB at fast and at ff with high passives (`signoff sim signoff/gansa.toml convert --corner fast`, `signoff sim design/crossings.toml convert --corner ff_high_rc`, extracted array) and -63.6 dBc of second harmonic at slow.
+## DNL at the bit-7 carry at fast
+
+- Seen: the model bench gave a largest DNL of 0.515 LSB at fast, sample 8, against 0.5 LSB (`signoff sim signoff/gansa.toml model --corner slow,fast`, extracted array, at commit 3312864). Without mismatch the fast corner already read 0.318 LSB at code 383, so the carry of bit 7 was 0.24 LSB heavy before any mismatch.
+- Cause: the extraction gives every MSB plate about 1.39 fF a unit to vx beside its MIM, but not exactly the same on each plate. The metal1 tracks and metal2 stubs under each column's vx strap give p7 1.412 fF a unit against 1.389 fF on p8, so at typical the bit-7 carry is 0.12 LSB heavy and the bit-8 carry 0.16 LSB light. These wiring capacitances do not follow the MIM's process corner, which is 16.6 fF a unit at fast and 23.5 fF at slow, so they weigh most at fast, where the LSB section was also 0.1 LSB light (seam -0.107 LSB).
+- Attempt 1, track order: the four track positions of a column were tried in all 24 orders on the landed pattern and on one with the corner 7s moved a column outwards, 48 extractions (`signoff extract`). The bit-7 carry stayed between +0.09 and +0.13 LSB in every one. The order now drawn takes the bit-8 carry from -0.160 to -0.114 LSB. Tracks moved out from under the straps, and a pattern with all 8s on the outer rows, each made the spread of coupling between plates larger.
+- Attempt 2, bridge L from 3.34 to 3.35 um: the fast corner's DNL without mismatch fell from 0.318 to 0.258 LSB (`signoff sim signoff/gansa.toml model --corner tt,slow,fast --samples 0`). With each sample's mismatch taken from the earlier run, sample 8 at fast was still predicted at a carry of 0.40 LSB, too close to the limit.
+- Attempt 3, bridge L 3.37 um (0.2 fF above the sizing formula): the carries are centred between the fast corner's bit-7 carry and the slow corner's bit-5 and bit-8 carries. The seam error is +0.073, +0.108 and +0.017 LSB at tt, slow and fast (`signoff sim signoff/gansa.toml seam`), and the model's DNL is within -0.364 and +0.364 LSB over ten samples at each of tt, slow and fast (`signoff sim signoff/gansa.toml model --corner tt,slow,fast`, extracted array). Equal coupling per unit on every plate would remove the cause. It needs the straps or the tracks redrawn, which was not done.
