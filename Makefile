@@ -31,3 +31,13 @@ signoff: logic layout
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# Plots and the table of rows from a finished signoff run of the converter (make signoff).
+DATASHEET_RUN ?= build/signoff/gansa/spec
+DATASHEET_LABEL ?= Model, tt sample 1
+
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET_RUN)/model/tt_sample_1 "$(DATASHEET_LABEL)" --out doc
+	$(PYTHON) tools/datasheet_table.py $(DATASHEET_RUN)/values.csv signoff/gansa.limits.toml $(CONFIG)

@@ -33,49 +33,49 @@ Findings of the plan's review
      - high
      - PMOS-input StrongARM
      - comparator_decision, every corner at -40 and 85 °C
-     - Met: at most 2.48 ns (slow, 85 °C) against 4 ns, no wrong decision (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, schematic); 3.36 ns at the ss crossing with low resistors at 85 °C (``make crossings``)
+     - Met: at most 2.48 ns (slow, 85 °C) against 4 ns, no wrong decision (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, schematic); 3.36 ns at the ss crossing with low resistors at 85 °C (``make crossings``)
    * - R4
      - Bridge sized without the y-to-vx wiring capacitance
      - medium
      - Cb + Cxy = (16 Cu + Cpy) / 15 with Cpy and Cxy from the extracted array, LSB bottom-plate wires kept out from under vx
-     - project row bridge_seam (seam bench on the extracted array); dnl rows once the model is built
-     - Met: Cb = 22.0 fF from the extracted Cpy = 31.3 fF and Cxy = 1.23 fF; seam error -0.048, -0.010 and -0.107 LSB at tt, slow and fast against ±0.25 LSB (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array). The dnl rows wait for the model
+     - project row bridge_seam (seam bench on the extracted array); dnl rows of the model; project row seam_dnl
+     - Met: Cb = 22.0 fF from the extracted Cpy = 31.2 fF and Cxy = 1.24 fF, drawn at 22.2 fF to centre the carries (see E1); seam error +0.073, +0.108 and +0.017 LSB at tt, slow and fast against ±0.25 LSB; model DNL within ±0.364 LSB over ten samples at each corner, 0.136 LSB at tt without mismatch (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - R5
      - The LSB top plate has no DC path
      - high
      - y has its own switch, opening with vx and refn at the sampling instant (to ground, see C1)
      - convert bench starts with y away from its tracking level
-     - Met: every code right from the first valid frame at tt, slow and fast (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - Met: every code right from the first valid frame at tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - R6
      - Trim search walked off by single noisy decisions and the tap's recovery
      - medium
      - Majority of an odd count a step, first frame after a code change ignored
      - trim known-answer tests; trim bench
-     - 39 Python tests pass and the three planted trim bugs are caught (``make test`` in the CI run at commit c2cf2b1); residual_offset at most 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - 72 Python tests pass and the three planted trim bugs are caught (``make test`` in the CI run at commit ba29075); residual_offset at most 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - R7
      - Reset released mid-frame can put a half-converted code out as valid
      - high
      - Asynchronous assert, release through two flip-flops, counter held at tracking, valid suppressed for the first frame (see C3)
      - Icarus reset test (three release phases and mid-conversion); convert bench
-     - Met: first valid on the 28th rising edge after release in all four cases (``make test-logic`` in the CI run at commit c2cf2b1); convert bench first valid code right
+     - Met: first valid on the 28th rising edge after release in all four cases, no unknown output (logic bench, row logic_reset, in the CI run at commit ba29075); convert bench first valid code right
    * - R8
      - 45 % duty at slow leaves under 15 ns for settling
      - medium
      - Convert bench at 45 % duty at every corner, inputs either side of the major carries; window bench with the logic as cells (D3)
      - convert_corners at slow; project row bit_window
-     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.19 mV at slow, 16.6 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.19 mV at slow, 16.6 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - R9
      - CI time of the trim search on the whole converter
      - medium
      - Trim on a front end that stops at the bit-8 strobe; budget from a timed frame
      - README's bench times and CI wall time
-     - The whole CI run took 1054 s on 8 cores, the trim bench 72 of its 111 core-minutes (CI at commit c2cf2b1, README's bench table)
+     - The whole CI run took 1346 s on 8 cores, the trim bench 64 of its 152 core-minutes (CI at commit ba29075, README's bench table)
    * - R10
      - Trim range and step from first numbers
      - medium
      - Taps set from the simulated step (see D6)
      - trim bench prints the untrimmed offset and the step; project row trim_step
-     - Step 0.600 to 0.617 mV at tt, 0.624 to 0.638 mV at slow, 0.569 to 0.597 mV at fast; untrimmed offset -1.7 to 6.8 mV, inside the 31 steps each side (17.6 mV at least) (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - Step 0.600 to 0.617 mV at tt, 0.612 to 0.638 mV at slow, 0.570 to 0.597 mV at fast; untrimmed offset -1.7 to 6.9 mV, inside the 31 steps each side (17.7 mV at least) (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
 
 Cases from the second review
 ----------------------------
@@ -97,19 +97,19 @@ These cases held for the plan and were fixed in the design.
      - high
      - Only the MSB section and one extra MSB-side unit sample vin; the LSB plates and y are held at ground while tracking
      - project row bridge_floor (dac_settling bench); convert rows
-     - Met: y stays at or above -54.9 mV (slow, -40 °C) at every corner and both temperature ends, against -100 mV (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array); -64.2 mV at worst at the crossings
+     - Met: y stays at or above -55.2 mV (slow, -40 °C) at every corner and both temperature ends, against -100 mV (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); -64.2 mV at worst at the crossings
    * - C2
      - A trim found and checked at the corner's own supply and temperature never shows drift
      - high
      - Search at 27 °C and 1.8 V at the corner's process and mismatch, then the largest offset over the four supply and temperature extremes
      - trim bench, residual_offset
-     - Met: largest residual over the four supply and temperature extremes 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - Met: largest residual over the four supply and temperature extremes 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - C3
      - The first valid code after reset is sampled through an uncharged bootstrap
      - high
      - valid is suppressed for the first frame after reset release
      - convert bench, vin swept during a long reset, first valid code checked; Icarus reset test
-     - Met: vin swept during a 0.8 µs reset, first valid code right at tt, slow and fast (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array); first frame suppressed in all four Icarus reset cases (``make test-logic``)
+     - Met: vin swept during a 0.8 µs reset, first valid code right at tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); first frame suppressed in all four Icarus reset cases (logic bench)
 
 The drawn array, the model, the logic flow and the budgets
 ----------------------------------------------------------
@@ -130,35 +130,55 @@ Cases of the review's second round, held against the converter as it stood on th
      - Model weights read from the netlist carry no mismatch, so the dnl, inl and sndr rows would print one mismatch-free figure for every sample
      - high
      - The model bench measures the ten plate weights and the bridge ratio in the simulator at each corner and sample, by stepping each plate with vx floating
-     - model bench at tt for two samples (the model is the next part of the work)
-     - Not run yet: the model bench is part of the next piece of work (pending row model)
+     - model bench at tt for two samples
+     - Met: the parameter files of tt samples 1 and 2 differ (one unit's weight 0.0260301 against 0.0259669, the MSB's 0.416019 against 0.415447), and one unit's weight varies by 0.17 % (one sigma over the ten samples at tt; 0.21 % at slow, 0.14 % at fast). The weights are measured from code pairs that keep vx near Vcom, because the MSB alone stepped from Vcom read 3.6 % light on the nonlinear capacitance of vx (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
    * - D2
      - The y switch in sample_switch took y out of the drawn cell beside vx, where nothing modelled their coupling once the estimated loads were gone
      - high
      - The y switch is drawn inside cdac, y never leaves the cell, vx leaves on the side away from y, the vx and refn switches stay identical in sample_switch
      - seam bench on the extracted array (Cpy, Cxy, seam error); cdac layout
-     - Met: y is wholly inside the drawn cell and vx leaves on its far side (layout); extracted Cpy = 31.3 fF and Cxy = 1.23 fF, seam error -0.107 to -0.009 LSB over the corners (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array); ``signoff/cdac.toml`` SIGNOFF PASS in that CI run
+     - Met: y is wholly inside the drawn cell and vx leaves on its far side (layout); extracted Cpy = 31.2 fF and Cxy = 1.24 fF, seam error +0.017 to +0.108 LSB over the corners (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); ``signoff/cdac.toml`` SIGNOFF PASS in that CI run
    * - D3
      - The slow-corner bit window never saw the hardened logic's delay, because every converter bench ran the RTL in d_cosim
      - high
      - Window bench at slow, 45 % duty, with the synthesised logic as kit cells on transistors and the extracted array
      - project row bit_window (window bench)
-     - Met: MSB switch gate 0.94 ns after the clock edge, 16.6 ns before the strobe, residue 0.19 mV at -40 °C and 0.07 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array); 0.18 mV on the schematic before the array was drawn. No delayed latch clock was needed
+     - Met: MSB switch gate 0.94 ns after the clock edge, 16.6 ns before the strobe, residue 0.19 mV at -40 °C and 0.06 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); 0.18 mV on the schematic before the array was drawn. No delayed latch clock was needed. The flow hardens the same Yosys netlist (setup slack 0.165 ns at the slow Liberty view); its clock tree and output buffers, about 1 ns at that view, are not in the window bench
    * - D4
      - The model, the faults, the agreement and the drawn array could push CI past 30 minutes
      - medium
      - Short block simulations for the model, a handful of DC inputs for the agreement, each bench timed
      - README's table of bench times; CI wall time
-     - CI took 1054 s on 8 cores with the drawn array, its configuration and the new benches (README's bench table, CI at commit c2cf2b1). The model's runs are still to come
+     - Met: CI took 1346 s on 8 cores with the model (31 runs of about 90 s), the agreement bench (3 runs of about 250 s), the logic bench and flow, and the four faults (README's bench table, CI at commit ba29075). The bridge fault is held by the typical row without mismatch (seam_dnl), so it reruns the model once and not 30 times
    * - D5
      - Second harmonic of -58 dBc at slow on a near-Nyquist sine, growing with the input's rate of change
      - medium
      - Mechanism found on a short design bench and fixed at its cause; what remains goes into the model
-     - distortion design bench (make distortion)
-     - Mechanism found: the top-plate switch's lag (2.8 ns at slow) while the previous sample's kick moved vcom. With the vx and refn switches at 2 µm the tracking bench's second harmonic near Nyquist at slow went from -55.0 to -63.6 dBc (tracking design bench of ``make distortion`` at slow, extracted array, 25 December 2026; see the failure log). 4 µm gave -70.7 dBc but read code 128 as 127 at fast. The model carries what remains
+     - distortion design bench (make distortion); transistor sine beside the model (make distortion-sine)
+     - Mechanism found: the top-plate switch's lag (2.8 ns at slow) while the previous sample's kick moved vcom. With the vx and refn switches at 2 µm the tracking bench's second harmonic near Nyquist at slow went from -55.0 to -63.6 dBc (tracking design bench of ``make distortion`` at slow, extracted array, 25 December 2026; see the failure log). 4 µm gave -70.7 dBc but read code 128 as 127 at fast. The model carries what remains as a tracking lag that depends on the level and the previous sample, measured by ramps on the front end. Noise-free at slow it gives 53.82 dB and -61.1 dBc on a 4096-point sine, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors (``make distortion-sine``, extracted array, commit 3312864)
    * - D6
      - Trim step of 0.51 to 0.57 mV against the specification's 0.6 mV
      - medium
      - Tap spacing scaled from the measured step
      - project row trim_step (trim bench, six samples at every corner)
-     - Met: step 0.569 to 0.638 mV over six samples at each of tt, slow and fast, mean 0.607 mV at tt (whole ``signoff run`` in CI at commit c2cf2b1, 25 December 2026, extracted array)
+     - Met: step 0.570 to 0.638 mV over six samples at each of tt, slow and fast, mean 0.610 mV at tt (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - E1
+     - The extracted coupling of p7 to vx is 1.412 fF a unit against 1.389 fF on p8, so the bit-7 carry is heavy, most of all at fast where the MIM is smallest; the model's DNL reached 0.515 LSB at fast, sample 8
+     - high
+     - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; equal coupling per unit is not reached (failure log, three attempts)
+     - rows dnl_high and dnl_low at every corner with ten samples; project row seam_dnl
+     - Met: DNL within ±0.364 LSB (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, model with parameters from the extracted array)

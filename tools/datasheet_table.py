@@ -5,7 +5,18 @@ import statistics
 import sys
 import tomllib
 
-MODEL_BENCHES = ("model", "agreement")
+# What each bench simulates. Every other bench holds the extracted array with the
+# remaining blocks on their schematics.
+SOURCES = {
+    "model": "model, parameters from the extracted array",
+    "agreement": "model and transistors, extracted array",
+    "comparator": "schematic",
+    "startup": "schematic",
+    "headroom": "schematic",
+    "logic": "RTL on the ideal model, Icarus",
+    "flow": "routed logic, OpenROAD",
+}
+ARRAY = "extracted array, other blocks schematic"
 
 
 def limits(paths):
@@ -29,12 +40,8 @@ def limit_text(row):
     return "printed"
 
 
-def source(row, netlists):
-    if row["figure"].split(".")[0] in MODEL_BENCHES:
-        if row["figure"].startswith("agreement."):
-            return "model and extracted array"
-        return "model, from extracted array"
-    return ", ".join(sorted(netlists))
+def source(row):
+    return SOURCES.get(row["figure"].split(".")[0], ARRAY)
 
 
 def main():
@@ -61,10 +68,9 @@ def main():
         numbers = [float(record["value"]) for record in records]
         typical = [float(record["value"]) for record in records
                    if record["where"].split()[0] == "tt"] or numbers
-        netlists = {record["netlist"] for record in records}
         print(f"| {row.get('about', name)} | {limit_text(row)} | {min(numbers):.4g} "
               f"| {statistics.median(typical):.4g} | {max(numbers):.4g} | {row.get('unit', '')} "
-              f"| {len(numbers)} | {source(row, netlists)} |")
+              f"| {len(numbers)} | {source(row)} |")
     return 0
 
 

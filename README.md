@@ -20,7 +20,7 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit c2cf2b1, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The array's configuration ends SIGNOFF PASS (DRC clean, LVS match, its row met, its planted fault caught); the converter's ends SIGNOFF OPEN, because every row that fails is in `signoff/pending`.
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit ba29075, 25 December 2026. The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench).
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -31,43 +31,59 @@ Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.t
 | supply_current | at most 300 µA | 110 µA | tt | extracted array | met |
 | reference_current | reported | 32.0 µA | tt | extracted array | reported |
 | bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | schematic | met |
-| residual_offset | at most 1.5 LSB | 0.56 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
-| bridge_floor (project) | at least -100 mV | -54.9 mV | slow, -40 °C | extracted array | met |
-| bridge_seam (project) | -0.25 to 0.25 LSB | -0.107 LSB | fast | extracted array | met |
-| trim_step (project) | 0.54 to 0.66 mV | 0.569 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
+| residual_offset | at most 1.5 LSB | 0.56 LSB | fast, sample 5 of 6 | extracted array | met at tt, slow and fast |
+| sndr | at least 49.9 dB | 52.83 dB | slow, sample 10 of 10 | model | met |
+| sndr_typical (stretch) | at least 52 dB | 53.85 dB | tt, sample 8 | model | met |
+| dnl_high, dnl_low | within ±0.5 LSB | +0.364, -0.364 LSB | fast sample 8, tt sample 9 | model | met |
+| inl_high, inl_low | within ±1 LSB | +0.322, -0.337 LSB | slow, sample 8 | model | met |
+| inl_ideal (printed) | | -3.94 to 1.82 LSB | | model | untrimmed offset included |
+| model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted array | met |
+| logic_bench | 0 failures | 0 | | RTL on the ideal model | met |
+| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
+| logic_setup_slack | at least 0 ns | 0.165 ns | ss, -40 °C, 1.60 V Liberty | routed logic | met |
+| logic_hold_slack | at least 0 ns | 0.142 ns | ff, -40 °C, 1.95 V Liberty | routed logic | met |
+| logic_routing | 0 violations | 0 | | routed logic | met |
+| bridge_floor (project) | at least -100 mV | -55.2 mV | slow, -40 °C | extracted array | met |
+| bridge_seam (project) | -0.25 to 0.25 LSB | +0.108 LSB | slow | extracted array | met |
+| seam_dnl (project) | at most 0.5 LSB | 0.136 LSB | tt, no mismatch | model | met |
+| trim_step (project) | 0.54 to 0.66 mV | 0.570 to 0.638 mV | fast and slow | extracted array | met at every corner and sample |
 | bit_window (project) | at most 1.17 mV | 0.19 mV | slow, -40 °C | extracted array | met |
 | comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
 | msb_settling_low_supply (project) | at most 1.17 mV | 0.64 mV | fast at 1.62 V, 85 °C | extracted array | met |
 | bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
-| sndr, dnl, inl, model_agreement | | not measured | | | pending: the model is not built |
-| logic_bench, logic_reset, logic timing and routing | | not measured | | | pending: logic bench and flow not built |
 
-The whole CI run took 1054 s on 8 cores, under the 30 minutes that the plan allows, and the converter's spec check 1011 s of it. The table gives each bench's time in it, read by `tools/bench_times.py` from the run folders' file times.
+The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (284 fJ a conversion step at typical).
+
+The whole CI run took 1346 s on 8 cores, under the 30 minutes that the plan allows. The table gives each bench's time in the converter's spec check, read by `tools/bench_times.py` from the run folders' file times. The three planted faults of the converter took another 86 s, and the array's configuration under 30 s.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| dac_settling (array alone) | 6 | 32 | 2.5 |
-| comparator | 8 | 4 | 0.4 |
-| convert | 3 | 252 | 12.1 |
-| dac_settling | 8 | 31 | 3.3 |
+| dac_settling (array alone) | 6 | 18 | 1.8 |
+| agreement | 3 | 248 | 12.2 |
+| comparator | 8 | 2 | 0.3 |
+| convert | 3 | 190 | 9.2 |
+| dac_settling | 8 | 20 | 2.4 |
+| flow | 1 | 113 | 1.9 |
+| logic | 1 | 0 | 0.0 |
+| model | 31 | 87 | 43.7 |
 | seam | 3 | 4 | 0.2 |
-| startup | 8 | 3 | 0.4 |
-| supply | 1 | 546 | 9.1 |
-| trim | 18 | 265 | 72.0 |
-| window | 2 | 345 | 11.4 |
-| all | | | 111.3 |
+| startup | 8 | 2 | 0.3 |
+| supply | 1 | 396 | 6.6 |
+| trim | 18 | 224 | 63.5 |
+| window | 2 | 298 | 9.6 |
+| all | | | 151.5 |
 
-The array's DRC, LVS, extraction and planted fault took under 15 s together. A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 20 s of one core (convert's 6.5 µs took 252 s at worst in that run), and the trim bench is the largest share of CI.
+A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core. A model run takes about 90 s, of which the two block decks take 60 s and the model in Icarus the rest.
 
 ## Layout
 
 ![Capacitor array, 105.7 x 57.6 um](doc/cdac_layout.png)
 
-The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS generators. The MSB section (32 units with vx on top) and the LSB section (16 units with y on top) are each common-centroid in a full ring of dummies, with the bridge between them. vx and y run on metal 4 over their own sections. y stays wholly inside the cell, and vx leaves it on the left, away from y. The LSB plate wires come down under their own section only. The switches sit in rows along the bottom edge with their wells and taps. The bridge was resized from the extraction: Cpy = 31.3 fF and Cxy = 1.23 fF give Cb = 22.0 fF (3 x 3.34 um) by Cb + Cxy = (16 Cu + Cpy) / 15, against one 19.85 fF unit sized for the estimated 10 fF and 2 fF.
+The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS generators. The MSB section (32 units with vx on top) and the LSB section (16 units with y on top) are each common-centroid in a full ring of dummies, with the bridge between them. vx and y run on metal 4 over their own sections. y stays wholly inside the cell, and vx leaves it on the left, away from y. The LSB plate wires come down under their own section only. The switches sit in rows along the bottom edge with their wells and taps. The bridge was resized from the extraction: Cpy = 31.3 fF and Cxy = 1.23 fF give Cb = 22.0 fF (3 x 3.34 um) by Cb + Cxy = (16 Cu + Cpy) / 15, against one 19.85 fF unit sized for the estimated 10 fF and 2 fF. It is drawn 0.2 fF larger (3 x 3.37 um), which centres the carries of the upper bits over the corners (failure log).
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, installed on the build machine. `signoff/cdac.toml` holds the drawn array to zero DRC errors, an LVS match and its settling row on the extraction, and checks that its planted layout fault is caught. `signoff/gansa.toml` runs every bench of the converter at the specification's corners, with the array simulated from its extraction, and holds each figure to the specification's limits. The limits are the locked copies in `signoff/cdac.limits.toml` and `signoff/gansa.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
+The project needs the sign-off command `signoff`, installed on the build machine. `signoff/cdac.toml` holds the drawn array to zero DRC errors, an LVS match and its settling row on the extraction, and checks that its planted layout fault is caught. `signoff/gansa.toml` runs every bench of the converter at the specification's corners, with the array simulated from its extraction, and holds each figure to the specification's limits. It also checks that its three planted faults, in the array's bridge, the latch and the SAR register, are caught. The limits are the locked copies in `signoff/cdac.limits.toml` and `signoff/gansa.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
 
 ## Use
 
@@ -80,9 +96,11 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make test` | Python tests, logic tests, planted trim bugs, the layout, then the whole `signoff run` of the array and of the converter |
 | `make crossings` | Runs each block's shortest bench and the converter at the crossings of the ranges, outside CI (about 25 minutes on two cores); the figures are in `doc/crossings.md` |
 | `make distortion` | Runs the design bench of the slow-corner distortion at slow and tt, outside CI |
+| `make distortion-sine` | A 128-point near-Nyquist sine through the whole converter on transistors at slow (about 45 minutes of one core) beside the model's noise-free SNDR at slow |
+| `make datasheet` | Redraws the datasheet's spectrum and linearity plots and prints its table of rows from a finished `make signoff` |
 | `make layout-png` | Redraws `doc/cdac_layout.png` from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 
-The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic, Python 3 and the sky130A PDK under `PDK_ROOT`. `.ci/run` installs the Debian packages that the build uses and calls `make test`.
+The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy and the sky130A PDK under `PDK_ROOT`. The datasheet's plots also need matplotlib. `.ci/run` installs the Debian packages that the build uses and NumPy if it is missing, and calls `make test`.
 
 ## Views
 
@@ -92,19 +110,25 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 | Layout | `layout/cdac.tcl` | Magic script of the capacitor array from the kit's generators; GDS and extraction stay in `build/`; DRC, LVS and extraction by `signoff/cdac.toml` |
 | Logic | `rtl/*.sv` | synthesisable; runs in ngspice through d_cosim |
 | Gate netlist | `build/logic/gansa_logic_gates.spice` | built by `make logic` with Yosys onto sky130_fd_sc_hd, simulated on transistors in the supply and window benches |
-| Benches | `benches/*.sp`, `tools/trim_bench.py`, `tools/seam_bench.py` | plain ngspice decks and two command benches; every converter bench simulates the extracted array |
-| Design benches | `design/*.toml` | crossings and distortion, run outside CI |
+| Benches | `benches/*.sp`, `tools/*_bench.py`, `flow/harden.py` | plain ngspice decks and command benches; every converter bench simulates the extracted array |
+| Design benches | `design/*.toml` | crossings, distortion and the transistor sine, run outside CI |
 | Trim procedure | `tools/trim.py` | production offset trim |
-| Model, datasheet | none yet | listed in `signoff/pending` |
+| Model | `model/*.sv`, `tools/model_bench.py`, `tools/model_blocks.py` | real-number SystemVerilog of the analog part, run with the RTL in Icarus; its parameters come from block runs at the corner and sample |
+| Measurements | `tools/spectrum.py`, `tools/histogram.py`, `tools/records.py` | FFT and SNDR, histogram DNL and INL, with known-answer tests in `tests/test_measure.py` |
+| Logic flow | `flow/` | the stock OpenROAD flow of the synthesised logic on sky130_fd_sc_hd; results in `build/flow/` |
+| Datasheet | `doc/datasheet.md` | plots by `tools/datasheet_plots.py`, table by `tools/datasheet_table.py` |
 
 ## Open items
 
-Everything not met or not built is in `signoff/pending`, with its reason. In short:
+`signoff/pending` is empty: every row is met. These are recorded but are not rows:
 
-- The real-number model and its rows, the model against transistors, the logic's self-checking bench and its OpenROAD flow, the planted faults in circuits and logic, and the datasheet are not built yet.
-- The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127 for a cause not traced yet. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right (failure log).
-- The 2 µm top-plate switches of the distortion fix raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows (`signoff sim signoff/gansa.toml sampler --corner slow,tt,fast`, extracted array). The sampler bench feeds no row.
-- The trim range is 31 steps each side: 17.6 to 18.5 mV at fast, 18.6 to 19.1 mV at tt and 19.4 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by up to 5 %. It covers the untrimmed offsets seen, -1.7 to 6.8 mV. The step itself is held by the trim_step row.
-- Magic puts about 1.39 fF between the two plates of every MIM unit beside the kit's MIM device, which the device model may already hold. It is the same on every unit and on the bridge, so the ratios hold, and the bridge is sized against it as extracted.
-- The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench at each corner, schematic). Neither is a locked row.
-- The trim bench takes about 6 minutes a sample on one core, over the plan's budget; its 18 runs fit in CI because signoff runs them side by side.
+- The trim range is 31 steps each side: 17.7 to 18.5 mV at fast, 18.6 to 19.1 mV at tt and 19.0 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by up to 5 %. It covers the untrimmed offsets seen, -1.7 to 6.9 mV. The step itself is held by the trim_step row.
+- The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps. It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
+- The window bench runs the synthesised gates without the flow's clock tree (about 0.6 ns at the slow Liberty view) and output buffers (about 0.35 ns). The bit window's residue of 0.19 mV has room for them: with the MSB switch gate 1 ns later it would grow by about e^(1/1.95), to about 0.32 mV, which was estimated and not simulated.
+- The flow's setup slack of 0.165 ns at the slow Liberty view comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start, sample and bit 8 take 1.4 ns to a rising output at that view.
+- The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
+- The 2 µm top-plate switches raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows. The sampler bench feeds no row.
+- Magic puts about 1.39 fF between the two plates of every MIM unit beside the kit's MIM device, which the device model may already hold. The bridge is sized against it as extracted.
+- The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench, schematic). Neither is a locked row.
+- The model's comparator noise is the preamp's alone, from `.noise`. The latch's noise and the noise of the reference and the dividers are not in it.
+- The trim bench takes about 4 minutes a sample on one core and the model bench about 90 s; together they are 70 % of CI's core time.

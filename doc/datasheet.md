@@ -1,0 +1,104 @@
+# Gansa datasheet
+
+Gansa is a 9-bit, 2 MS/s single-ended SAR ADC hard macro on SKY130 with production offset trim. The input is sampled on the bottom plates of a split capacitor array, five MSB bits bridged to four LSB bits, with single-reference switching, and a PMOS-input preamp and StrongARM latch take each decision at Vcom. A 6-bit capacitor array on the preamp's reference input trims the offset from static pins. It runs from 1.62 to 1.98 V over -40 to 85 °C, takes a 1.2 V reference and a 26 MHz clock, and converts in 13 clocks. The input spans 0 to 1.2 V, so 1 LSB is 2.34 mV.
+
+Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit ba29075, 25 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vref | input | 1.2 V reference |
+| vin | input | 0 to 1.2 V, single-ended |
+| clk | input | 26 MHz, 45 to 55 % duty |
+| rst_n | input | reset, asserted asynchronously, released through two flip-flops on clk |
+| trim[5:0] | input | offset trim, sign-magnitude, trim[5] is the sign |
+| code[8:0] | output | last result, MSB first |
+| valid | output | high for one clock when code is new |
+
+## Frame timing
+
+Every edge is a rising clock edge except the comparator strobe, which is the falling edge.
+
+| Clock | Action |
+|---|---|
+| 12 | STOP, START and sample rise: the MSB section and the extra unit track vin, the LSB plates and the bridge node are held at ground |
+| 0, 1 | Tracking. code and valid show the last result during clock 0 |
+| 2 | sample falls: this edge is the sampling instant. The trim step follows on the falling edge |
+| 3 | START falls: MSB plate to vref, every other plate to ground. Bit 8 is decided on the falling edge |
+| 4 to 11 | Each edge loads the last decision and sets the next trial bit |
+
+After reset is released the first frame is converted but not marked valid. The first valid code appears on the 28th rising edge after release.
+
+## Performance
+
+Min and max are over the corners (tt; slow, ss at 1.62 V and -40 °C with high passives; fast, ff at 1.98 V and 85 °C with low passives), both temperature ends where a row asks for them, and the fixed-seed mismatch samples of the rows that have them. Typical is the median at tt. The table is written by `tools/datasheet_table.py` from that run's `spec/values.csv` (`make datasheet`).
+
+| Row | Limit | Min | Typical | Max | Unit | Runs | Source |
+|---|---|---|---|---|---|---|---|
+| DC codes against ideal, whole converter on transistors, typical alone | at most 1.5 | 0 | 0 | 0 | LSB | 1 | extracted array, other blocks schematic |
+| DC codes against ideal, whole converter on transistors, every corner | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
+| Comparator decision at 1.17 mV overdrive, no mismatch, transistors | at most 4 | 0.4457 | 0.869 | 2.485 | ns | 6 | schematic |
+| MSB step error at the comparator input 12 ns after the step, extracted array | at most 1.17 | 0.4555 | 0.592 | 0.623 | mV | 6 | extracted array, other blocks schematic |
+| Average VDD current while converting, reference charge excluded | at most 300 | 110 | 110 | 110 | uA | 1 | extracted array, other blocks schematic |
+| Average Vref current while converting, reported | printed | 32.02 | 32.02 | 32.02 | uA | 1 | extracted array, other blocks schematic |
+| Self-biased reference within 5% of its final current after the supply ramp | at most 10 | 0.1647 | 0.2183 | 0.2965 | us | 6 | schematic |
+| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.1172 | 0.2812 | 0.5625 | LSB | 18 | extracted array, other blocks schematic |
+| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 52.83 | 54.13 | 54.28 | dB | 30 | model, parameters from the extracted array |
+| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.85 | 54.13 | 54.28 | dB | 10 | model, parameters from the extracted array |
+| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1211 | 0.1591 | 0.3637 | LSB | 30 | model, parameters from the extracted array |
+| Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.3637 | -0.2274 | -0.1363 | LSB | 30 | model, parameters from the extracted array |
+| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.08 | 0.1865 | 0.3216 | LSB | 30 | model, parameters from the extracted array |
+| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3371 | -0.2272 | -0.1358 | LSB | 30 | model, parameters from the extracted array |
+| Largest INL against the ideal transfer, printed | printed | -3.939 | 0.3257 | 1.818 | LSB | 30 | model, parameters from the extracted array |
+| Model and transistor codes on the same DC inputs | at most 1 | 0 | 0 | 0 | LSB | 3 | model and transistors, extracted array |
+| Self-checking SAR bench around the model, failed conversions | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
+| Unknown outputs after reset, Icarus | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
+| Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.1652 | 0.1652 | 0.1652 | ns | 1 | routed logic, OpenROAD |
+| Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.1419 | 0.1419 | 0.1419 | ns | 1 | routed logic, OpenROAD |
+| Routing and antenna violations of the hardened SAR logic | at most 0 | 0 | 0 | 0 |  | 1 | routed logic, OpenROAD |
+| Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -55.17 | -53.58 | -50.2 | mV | 6 | extracted array, other blocks schematic |
+| Residue at vx at the bit-8 strobe, 45 % duty, logic as the kit's cells on transistors | at most 1.17 | 0.06466 | 0.1256 | 0.1865 | mV | 2 | extracted array, other blocks schematic |
+| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.57 | 0.6103 | 0.6378 | mV | 18 | extracted array, other blocks schematic |
+| LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01682 | 0.07296 | 0.1081 | LSB | 3 | extracted array, other blocks schematic |
+| Largest DNL at typical without mismatch, model with the extracted bridge | at most 0.5 | 0.1364 | 0.1364 | 0.1364 | LSB | 1 | model, parameters from the extracted array |
+| Comparator decision at 1.17 mV overdrive, fast transistors at 1.62 V | at most 4 | 1.467 | 1.631 | 1.796 | ns | 2 | schematic |
+| MSB step error 12 ns after the step, fast transistors at 1.62 V, extracted array | at most 1.17 | 0.6226 | 0.6318 | 0.641 | mV | 2 | extracted array, other blocks schematic |
+| Self-biased reference within 5% of its final current, fast transistors at 1.62 V | at most 10 | 0.2194 | 0.2249 | 0.2304 | us | 2 | schematic |
+
+The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C after a trim found at 27 °C and 1.8 V. INL against the ideal transfer carries the untrimmed threshold of the comparator with the charge injection of the sampling switches, -3.1 to 6.6 mV at vx over the model's samples. The logic's setup slack is 0.165 ns at the slow Liberty view (ss, -40 °C, 1.60 V) and 1.82 ns at the fast one (ff, -40 °C, 1.95 V); hold slack is 0.228 and 0.142 ns. The hardened logic has 139 cells.
+
+## Offset and trim
+
+| Corner | Untrimmed offset | Step | Range, 31 steps | Largest offset after trim |
+|---|---|---|---|---|
+| tt | -1.36 to 6.16 mV | 0.600 to 0.617 mV | 18.6 to 19.1 mV | 0.47 LSB |
+| slow | -1.20 to 5.67 mV | 0.612 to 0.638 mV | 19.0 to 19.8 mV | 0.52 LSB |
+| fast | -1.69 to 6.87 mV | 0.570 to 0.597 mV | 17.7 to 18.5 mV | 0.56 LSB |
+
+Six mismatch samples at each corner, from the trim bench (`tools/trim_bench.py`) on transistors. The range at fast falls short of the specification's ±18.6 mV by up to 5 %. It covers every untrimmed offset seen.
+
+## Supply, reference and figure of merit
+
+At typical the converter draws 110.0 µA from vdd and 32.0 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors). That is 236.5 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.13 dB at typical (median of ten samples, ENOB 8.70), the Walden figure of merit P / (2^ENOB fs) is 284 fJ a conversion step with the reference power and 238 fJ without it.
+
+## Noise
+
+ngspice devices are silent in a transient, so the noise in the model is an estimate. The comparator's input-referred noise is the preamp's integrated output noise from a `.noise` run divided by its gain, 192 to 199 µV rms at vx at typical (169 to 179 µV at slow, 230 to 237 µV at fast). The latch's own noise is not in it. The sampled noise is kT/C of vx and refn from their capacitance, which the model bench measures with a known charge: 103 µV rms at vx at typical. Referred to vin both divide by the sampled weight, 0.83.
+
+## Spectrum and linearity
+
+![Model spectrum, tt sample 1](model_spectrum.png)
+
+![Model DNL and INL, tt sample 1](model_linearity.png)
+
+The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 53.98 dB, DNL -0.21 to 0.15 LSB, INL -0.20 to 0.19 LSB).
+
+The model takes its parameters from block runs at the same corner and sample. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, the sampled weight, the tracking lag and the capacitance of vx and refn, and a deck of the preamp and latch alone gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of one unit varies by 0.17 % (one sigma over ten samples), the lag is 0.41 to 0.44 ns (0.96 to 1.29 ns at slow) and the decision takes 0.75 to 0.93 ns at 1.17 mV. With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
+
+## Layout
+
+![Capacitor array, 105.7 x 57.6 um](cdac_layout.png)
+
+The drawn core is the capacitor array with its bridge, plate switches, samplers and the bridge node's switch, 105.7 x 57.6 µm, placed by `layout/cdac.tcl` from the kit's generators and common-centroid by section in a ring of dummies. The bridge is W/L 3/3.37 µm, 22.2 fF at typical.
