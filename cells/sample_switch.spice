@@ -2,7 +2,7 @@
 .subckt sample_switch vdd vss sample vcom vx refn track
 
 * BUFFER
-* A minimum inverter, then four times minimum for the 4.4 um of switch gates on track.
+* A minimum inverter, then about five times minimum for the 4.4 um of switch gates on track.
 XMP1 sampleb sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMN1 sampleb sample vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP2 track sampleb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -26,12 +26,10 @@ def read_codes(path):
 def spectrum_plot(folder, png, label):
     codes = read_codes(os.path.join(folder, "sine.codes"))
     figures = spectrum.figures(codes, model_bench.SINE_CYCLES, model_bench.SINE_SAMPLES)
-    record = numpy.array(codes, dtype=float)
-    power = 2 * numpy.abs(numpy.fft.rfft(record) / len(record)) ** 2
-    power[0] = 0.0
+    power = spectrum.one_sided_power(codes)
     full_scale = (512 / 2) ** 2 / 2
-    level = 10 * numpy.log10(numpy.maximum(power / full_scale, 1e-30))
-    frequency = numpy.arange(len(level)) * FRAME_RATE / len(record) / 1e3
+    level = 10 * numpy.log10(numpy.maximum(power / full_scale, spectrum.FLOOR))
+    frequency = numpy.arange(len(level)) * FRAME_RATE / len(codes) / 1e3
 
     fig, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.plot(frequency[1:], level[1:], linewidth=0.6)

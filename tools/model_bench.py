@@ -7,14 +7,13 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import histogram  # noqa: E402
+import logic_bench  # noqa: E402
 import model_blocks as blocks  # noqa: E402
 import seam_bench  # noqa: E402
 import spectrum  # noqa: E402
 from records import RecordError  # noqa: E402
 
-RTL = ["rtl/reset_synchroniser.sv", "rtl/frame_counter.sv", "rtl/sar_register.sv",
-       "rtl/output_register.sv", "rtl/gansa_logic.sv"]
-MODEL = ["model/gansa_frontend.sv", "model/gansa_model.sv", "model/model_run.sv"]
+SOURCES = logic_bench.RTL + logic_bench.MODEL + ["model/model_run.sv"]
 
 # RECORDS
 # The sine: -1 dBFS at 980 kHz, 2007 cycles in 4096 frames. The ramp: 8 LSB past each end,
@@ -108,8 +107,8 @@ def write_parameters(folder, parameters, noise=True, name="model.params"):
 def compile_model(folder, root):
     image = os.path.join(folder, "model_run.vvp")
     if not os.path.exists(image):
-        sources = [os.path.join(root, name) for name in RTL + MODEL]
-        result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s",
+        sources = [os.path.join(root, name) for name in SOURCES]
+        result = subprocess.run(["iverilog", *logic_bench.IVERILOG_FLAGS, "-s",
                                  "model_run", "-o", image] + sources,
                                 capture_output=True, text=True, timeout=300)
         if result.returncode != 0:

@@ -16,6 +16,19 @@ def decibels(ratio):
     return 10 * math.log10(max(ratio, FLOOR))
 
 
+def one_sided_power(record):
+    """Power of each bin in codes squared, DC left out.
+
+    The Nyquist bin of an even record has no mirror, so it is counted once.
+    """
+    length = len(record)
+    power = 2 * numpy.abs(numpy.fft.rfft(numpy.asarray(record, dtype=float)) / length) ** 2
+    if length % 2 == 0:
+        power[-1] /= 2
+    power[0] = 0.0
+    return power
+
+
 def figures(codes, cycles, length, bits=BITS):
     """Dynamic figures of a coherently sampled sine of `cycles` periods in `length` codes.
 
@@ -35,12 +48,7 @@ def figures(codes, cycles, length, bits=BITS):
     if any(bin in (0, cycles) for bin in harmonics.values()):
         raise RecordError(f"a harmonic of {cycles} cycles in {length} samples folds onto DC or the signal")
 
-    # ONE-SIDED POWER
-    # The Nyquist bin of an even record has no mirror, so it is counted once.
-    power = 2 * numpy.abs(numpy.fft.rfft(record.astype(float)) / length) ** 2
-    if length % 2 == 0:
-        power[-1] /= 2
-    power[0] = 0.0
+    power = one_sided_power(record)
 
     # SIGNAL AND THE REST
     signal = power[cycles]

@@ -73,7 +73,7 @@ The whole CI run took 1346 s on 8 cores, under the 30 minutes that the plan allo
 | window | 2 | 298 | 9.6 |
 | all | | | 151.5 |
 
-A typical frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core. A model run takes about 90 s, of which the two block decks take 60 s and the model in Icarus the rest.
+A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 190 s at slow in that run). A model run takes about 90 s (87 s at worst in that run), of which the two block decks took about 65 s and the model in Icarus the rest in a run of the bench at tt outside CI.
 
 ## Layout
 
@@ -123,7 +123,7 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 `signoff/pending` is empty: every row is met. These are recorded but are not rows:
 
 - The trim range is 31 steps each side: 17.7 to 18.5 mV at fast, 18.6 to 19.1 mV at tt and 19.0 to 19.8 mV at slow (trim bench in the CI run above), so at fast it falls short of the specification's 18.6 mV by up to 5 %. It covers the untrimmed offsets seen, -1.7 to 6.9 mV. The step itself is held by the trim_step row.
-- The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps. It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
+- The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps (`signoff extract signoff/gansa.toml cdac` before the track order was changed; with the order as drawn the same extraction sweep puts the bit-7 carry at +0.118 LSB and the bit-8 carry at -0.114 LSB against a 19.85 fF unit). It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
 - The window bench runs the synthesised gates without the flow's clock tree (about 0.6 ns at the slow Liberty view) and output buffers (about 0.35 ns). The bit window's residue of 0.19 mV has room for them: with the MSB switch gate 1 ns later it would grow by about e^(1/1.95), to about 0.32 mV, which was estimated and not simulated.
 - The flow's setup slack of 0.165 ns at the slow Liberty view comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start, sample and bit 8 take 1.4 ns to a rising output at that view.
 - The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
