@@ -149,7 +149,7 @@ Cases of the review's second round, held against the converter as it stood on th
      - medium
      - Short block simulations for the model, a handful of DC inputs for the agreement, each bench timed
      - README's table of bench times; CI wall time
-     - Met: CI took 1346 s on 8 cores with the model (31 runs of about 90 s), the agreement bench (3 runs of about 250 s), the logic bench and flow, and the four faults (README's bench table, CI at commit ba29075); 1546 s with the same figures in a second CI run at commit 5c551c4. The bridge fault is held by the typical row without mismatch (seam_dnl), so it reruns the model once and not 30 times
+     - Met: CI took 1346 s on 8 cores with the model (31 runs of about 90 s), the agreement bench (3 runs of about 250 s), the logic bench and flow, and the four faults (README's bench table, CI at commit ba29075); 1546 s and 1777 s with the same figures in CI runs at commits 5c551c4 and 1ab55ed, on a machine that took 25 % more core time in the last, 23 s inside the limit. The bridge fault is held by the typical row without mismatch (seam_dnl), so it reruns the model once and not 30 times
    * - D5
      - Second harmonic of -58 dBc at slow on a near-Nyquist sine, growing with the input's rate of change
      - medium

@@ -54,7 +54,7 @@ Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.t
 
 The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (284 fJ a conversion step at typical).
 
-The whole CI run took 1346 s on 8 cores, under the 30 minutes that the plan allows. A second CI run at commit 5c551c4, which changed only documents, the datasheet generators and the emptied pending list, gave every figure the same and took 1546 s, so the margin on the 30 minutes is about 4 minutes at worst. The table gives each bench's time in the converter's spec check, read by `tools/bench_times.py` from the run folders' file times. The three planted faults of the converter took another 86 s, and the array's configuration under 30 s.
+The whole CI run took 1346 s on 8 cores, under the 30 minutes that the plan allows. Two more CI runs gave every figure the same: 1546 s at commit 5c551c4 (documents, the datasheet generators and the emptied pending list changed) and 1777 s at commit 1ab55ed (review mends that change no simulation). The same benches took 25 % more core time in the last run (189 against 152 core-minutes), so the machine was slower, and the margin on the 30 minutes was 23 s. A slower machine would take CI past 30 minutes; the trim bench (77 core-minutes in that run) and the model bench (50) are where time can be won. The table gives each bench's time in the converter's spec check, read by `tools/bench_times.py` from the run folders' file times. The three planted faults of the converter took another 86 s, and the array's configuration under 30 s.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
