@@ -9,8 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import model_bench  # noqa: E402
+TOOLS = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(TOOLS), "benches"))
+import model  # noqa: E402
 import spectrum  # noqa: E402
 
 FRAME_RATE = 26e6 / 13
@@ -25,7 +26,7 @@ def read_codes(path):
 
 def spectrum_plot(folder, png, label):
     codes = read_codes(os.path.join(folder, "sine.codes"))
-    figures = spectrum.figures(codes, model_bench.SINE_CYCLES, model_bench.SINE_SAMPLES)
+    figures = spectrum.figures(codes, model.SINE_CYCLES, model.SINE_SAMPLES)
     power = spectrum.one_sided_power(codes)
     full_scale = (512 / 2) ** 2 / 2
     level = 10 * numpy.log10(numpy.maximum(power / full_scale, spectrum.FLOOR))

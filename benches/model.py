@@ -5,15 +5,16 @@ import subprocess
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
+sys.path.insert(0, TOOLS)
 import histogram  # noqa: E402
-import logic_bench  # noqa: E402
+import logic  # noqa: E402
 import model_blocks as blocks  # noqa: E402
-import seam_bench  # noqa: E402
+import seam  # noqa: E402
 import spectrum  # noqa: E402
 from records import RecordError  # noqa: E402
 
-SOURCES = logic_bench.RTL + logic_bench.MODEL + ["model/model_run.sv"]
+SOURCES = logic.RTL + logic.MODEL + ["model/model_run.sv"]
 
 # RECORDS
 # The sine: -1 dBFS at 980 kHz, 2007 cycles in 4096 frames. The ramp: 8 LSB past each end,
@@ -80,7 +81,7 @@ def measure_blocks(folder, root):
                                             - parameters["injection_v"])
     parameters["decision_window_s"] = DECISION_WINDOW
 
-    (bridge_w, bridge_l), cxy, cpy = seam_bench.capacitances(seam_bench.cdac_lines(netlist))
+    (bridge_w, bridge_l), cxy, cpy = seam.capacitances(seam.cdac_lines(netlist))
     parameters["cpy_ff"] = cpy * 1e15
     parameters["cxy_ff"] = cxy * 1e15
     return parameters
@@ -91,7 +92,7 @@ def write_parameters(folder, parameters, noise=True, name="model.params"):
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
-        handle.write("# Written by tools/model_bench.py from the block runs of this corner "
+        handle.write("# Written by benches/model.py from the block runs of this corner "
                      "and sample\n")
         for key in PARAMETERS:
             value = parameters[key]
@@ -108,7 +109,7 @@ def compile_model(folder, root):
     image = os.path.join(folder, "model_run.vvp")
     if not os.path.exists(image):
         sources = [os.path.join(root, name) for name in SOURCES]
-        result = subprocess.run(["iverilog", *logic_bench.IVERILOG_FLAGS, "-s",
+        result = subprocess.run(["iverilog", *logic.IVERILOG_FLAGS, "-s",
                                  "model_run", "-o", image] + sources,
                                 capture_output=True, text=True, timeout=300)
         if result.returncode != 0:

@@ -4,7 +4,8 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
+sys.path.insert(0, TOOLS)
 from gates_spice import logical_lines  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"

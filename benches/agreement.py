@@ -3,9 +3,8 @@ import os
 import sys
 import time
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import model_blocks as blocks  # noqa: E402
-import model_bench  # noqa: E402
+import model
+import model_blocks as blocks
 
 # Code centres: zero, either side of Vcom, either side of the bridge's seam and of the
 # next carry, and full scale.
@@ -66,10 +65,10 @@ def main():
     started = time.monotonic()
     root = os.getcwd()
     try:
-        folder = model_bench.environment("SIGNOFF_DIR")
+        folder = model.environment("SIGNOFF_DIR")
         os.makedirs(folder, exist_ok=True)
-        header = os.path.abspath(model_bench.environment("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(model_bench.environment("SIGNOFF_NETLIST"))
+        header = os.path.abspath(model.environment("SIGNOFF_HEADER"))
+        netlist = os.path.abspath(model.environment("SIGNOFF_NETLIST"))
         levels = [level(code) for code in [CODES[0]] * WARMUP + CODES]
 
         # TRANSISTORS
@@ -90,20 +89,20 @@ def main():
         transistor = transistor[WARMUP:]
 
         # MODEL WITH THIS CORNER'S PARAMETERS
-        parameters = model_bench.measure_blocks(folder, root)
-        params = model_bench.write_parameters(folder, parameters)
-        model = model_bench.convert_levels(folder, root, params, [level(code) for code in CODES])
-    except (blocks.BlockError, model_bench.ModelError, OSError, ValueError, KeyError) as error:
+        parameters = model.measure_blocks(folder, root)
+        params = model.write_parameters(folder, parameters)
+        modelled = model.convert_levels(folder, root, params, [level(code) for code in CODES])
+    except (blocks.BlockError, model.ModelError, OSError, ValueError, KeyError) as error:
         print(f"agreement bench failed: {error!r}", file=sys.stderr)
         return 1
 
     # FIGURES
-    differences = [abs(a - b) for a, b in zip(transistor, model)]
-    for code, a, b in zip(CODES, transistor, model):
+    differences = [abs(a - b) for a, b in zip(transistor, modelled)]
+    for code, a, b in zip(CODES, transistor, modelled):
         print(f"input code {code}: transistors {a}, model {b}", file=sys.stderr)
     print(f"code_difference_lsb = {max(differences)}")
     print(f"transistor_code_error_lsb = {max(abs(a - c) for a, c in zip(transistor, CODES))}")
-    print(f"model_code_error_lsb = {max(abs(b - c) for b, c in zip(model, CODES))}")
+    print(f"model_code_error_lsb = {max(abs(b - c) for b, c in zip(modelled, CODES))}")
     print(f"agreement bench took {time.monotonic() - started:.1f} s", file=sys.stderr)
     return 0
 

@@ -110,10 +110,10 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 | Layout | `layout/cdac.tcl` | Magic script of the capacitor array from the kit's generators; GDS and extraction stay in `build/`; DRC, LVS and extraction by `signoff/cdac.toml` |
 | Logic | `rtl/*.sv` | synthesisable; runs in ngspice through d_cosim |
 | Gate netlist | `build/logic/gansa_logic_gates.spice` | built by `make logic` with Yosys onto sky130_fd_sc_hd, simulated on transistors in the supply and window benches |
-| Benches | `benches/*.sp`, `tools/*_bench.py`, `flow/harden.py` | plain ngspice decks and command benches; every converter bench simulates the extracted array |
+| Benches | `benches/*.sp`, `benches/*.cir`, `benches/*.py` | plain ngspice decks, the deck fragments of the command benches, and the command benches (model, agreement, seam, residual offset, logic); every converter bench simulates the extracted array. The flow bench's script, `flow/harden.py`, stays beside the flow's configuration |
 | Design benches | `design/*.toml` | crossings, distortion and the transistor sine, run outside CI |
 | Trim procedure | `tools/trim.py` | production offset trim |
-| Model | `model/*.sv`, `tools/model_bench.py`, `tools/model_blocks.py` | real-number SystemVerilog of the analog part, run with the RTL in Icarus; its parameters come from block runs at the corner and sample |
+| Model | `model/*.sv`, `benches/model.py`, `benches/model_blocks.py` | real-number SystemVerilog of the analog part, run with the RTL in Icarus; its parameters come from block runs at the corner and sample |
 | Measurements | `tools/spectrum.py`, `tools/histogram.py`, `tools/records.py` | FFT and SNDR, histogram DNL and INL, with known-answer tests in `tests/test_measure.py` |
 | Logic flow | `flow/` | the stock OpenROAD flow of the synthesised logic on sky130_fd_sc_hd; results in `build/flow/` |
 | Datasheet | `doc/datasheet.md` | plots by `tools/datasheet_plots.py`, table by `tools/datasheet_table.py` |

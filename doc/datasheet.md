@@ -77,7 +77,7 @@ The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C afte
 | slow | -1.20 to 5.67 mV | 0.612 to 0.638 mV | 19.0 to 19.8 mV | 0.52 LSB |
 | fast | -1.69 to 6.87 mV | 0.570 to 0.597 mV | 17.7 to 18.5 mV | 0.56 LSB |
 
-Six mismatch samples at each corner, from the trim bench (`tools/trim_bench.py`) on transistors. The range at fast falls short of the specification's ±18.6 mV by up to 5 %. It covers every untrimmed offset seen.
+Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The range at fast falls short of the specification's ±18.6 mV by up to 5 %. It covers every untrimmed offset seen.
 
 ## Supply, reference and figure of merit
 
