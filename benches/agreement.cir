@@ -35,3 +35,7 @@ Ccode2 code2 0 5f
 Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cvalid valid 0 5f
+
+* ACCURACY
+.param reltol = 1e-3
+.options reltol={reltol}

@@ -11,7 +11,7 @@ import model_blocks as blocks
 CODES = [0, 255, 256, 15, 16, 31, 32, 511]
 WARMUP = 1  # the first valid frame takes its input during reset
 RELEASE = 20.75 * blocks.PERIOD
-FIRST = RELEASE + 22 * blocks.PERIOD  # clock 6 of the first valid frame
+FIRST = RELEASE + 22 * blocks.PERIOD  # a quarter period into clock 7 of the first valid frame
 EDGE = 0.3e-9
 
 
@@ -35,6 +35,7 @@ def converter_deck(path, includes, fragment, levels):
             deck.write(f".include {include}\n")
         deck.write(fragment)
         deck.write(f"\nVin vin_source 0 pwl({pwl})\n")
+        deck.write(blocks.tolerance_override())
         deck.write(".ic v(xdut.xanalog.y)=0.9\n")
         deck.write(".control\nset num_threads=1\n")
         deck.write(f"save vdd valid {bits}\n")

@@ -13,7 +13,7 @@ Gansa convert: DC inputs at code centres through the whole converter on transist
 .param edge = 0.3n
 .param lsb = {vref/512}
 .param release = {20.75*period}         $ a quarter period after a rising edge
-.param first = {release + 22*period}    $ clock 6 of the first valid frame
+.param first = {release + 22*period}    $ a quarter period into clock 7 of the first valid frame
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -60,6 +60,10 @@ Ccode2 code2 0 5f
 Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cvalid valid 0 5f
+
+* ACCURACY
+.param reltol = 1e-3
+.options reltol={reltol}
 
 .control
 set num_threads=1

@@ -41,6 +41,10 @@ Ccomp comp 0 5f
 Cdecision decision 0 5f
 Clogic clk_logic 0 100f
 
+* ACCURACY
+.param reltol = 1e-3
+.options reltol={reltol}
+
 .control
 set num_threads=1
 save vdd start vx refn y

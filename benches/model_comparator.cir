@@ -32,3 +32,7 @@ Ccdac cmp_inp 0 0.65p
 Vccom cmp_com_source 0 {vref/2}
 Rcref cmp_com_source cmp_inn 1k noisy=0
 Ccref cmp_inn 0 0.9p
+
+* ACCURACY
+.param block_reltol = 1e-5
+.options reltol={block_reltol} vntol=1e-9

@@ -29,3 +29,7 @@ Cdecision decision 0 5f
 * follows from the step that it gives.
 Iqx 0 vx pwl(0 0 {tq} 0 {tq + 0.1n} 10u {tq + 1.1n} 10u {tq + 1.2n} 0)
 Iqr 0 refn pwl(0 0 {tq + 30n} 0 {tq + 30.1n} 10u {tq + 31.1n} 10u {tq + 31.2n} 0)
+
+* ACCURACY
+.param block_reltol = 1e-5
+.options reltol={block_reltol} vntol=1e-8

@@ -6,6 +6,7 @@ import time
 TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
 sys.path.insert(0, TOOLS)
 import trim  # noqa: E402
+from model_blocks import tolerance_override  # noqa: E402
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
@@ -16,6 +17,9 @@ EXTREMES = [  # name, vdd, temperature
     ("high_hot", 1.98, 85),
 ]
 VOTES = 1  # devices are silent in a transient
+# The step row's margin at fast is about 0.04 mV, and offsets read to the procedure's
+# 0.05 LSB give the step only to 0.007 mV, so the two offsets behind it are read finer.
+STEP_RESOLUTION = trim.RESOLUTION / 8
 
 
 def environment(name):
@@ -30,8 +34,13 @@ def prepare(folder, name, header, netlist, root, temp, vdd):
     condition = os.path.join(folder, f"header_{name}.spice")
     deck = os.path.join(folder, f"trim_{name}.cir")
     trim.condition_header(header, condition, temp, vdd)
-    trim.write_deck(deck, f"Gansa trim front end, {name}, {vdd:g} V, {temp:g} C",
-                    trim.frontend_includes(condition, netlist, root))
+    includes = trim.frontend_includes(condition, netlist, root)
+    override = tolerance_override()
+    if override:
+        includes.append(os.path.join(folder, "tolerance.spice"))
+        with open(includes[-1], "w") as handle:
+            handle.write(override)
+    trim.write_deck(deck, f"Gansa trim front end, {name}, {vdd:g} V, {temp:g} C", includes)
     return deck
 
 
@@ -54,7 +63,7 @@ def main():
         # SEARCH AT 27 C AND 1.8 V
         deck = prepare(folder, "trim", header, netlist, root, TRIM_TEMP, TRIM_VDD)
         with trim.SpiceFrontend(deck, os.path.join(folder, "trim_trim.log")) as frontend:
-            result = trim.run_trim(frontend, VOTES)
+            result = trim.run_trim(frontend, VOTES, STEP_RESOLUTION)
 
         # SAME DIE AT THE FOUR EXTREMES
         trim.check_offsets(result, extremes(folder, header, netlist, root), VOTES)

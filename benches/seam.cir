@@ -41,7 +41,9 @@ Runit unit_top 0 1G
 Xbridge bridge_top 0 sky130_fd_pr__cap_mim_m3_1 W={bridge_w} L={bridge_l} MF=1
 Rbridge bridge_top 0 1G
 
-.options reltol=1e-5 vntol=1e-8
+* ACCURACY
+.param reltol = 1e-5
+.options reltol={reltol} vntol=1e-8
 .control
 set num_threads=1
 save vx y

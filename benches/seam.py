@@ -7,6 +7,7 @@ import sys
 TOOLS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools")
 sys.path.insert(0, TOOLS)
 from gates_spice import logical_lines  # noqa: E402
+from model_blocks import tolerance_override  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -106,7 +107,8 @@ def main():
                 handle.write(f".include {os.path.abspath(include)}\n")
             handle.write(f".param bridge_w={bridge_w:g} bridge_l={bridge_l:g}\n")
             with open(os.path.join(root, "benches", "seam.cir")) as fragment:
-                handle.write(fragment.read())
+                text = fragment.read()
+            handle.write(text.replace("\n.control\n", "\n" + tolerance_override() + ".control\n", 1))
 
         # RUN
         log = os.path.join(folder, "seam.log")

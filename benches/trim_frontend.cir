@@ -48,3 +48,10 @@ Xpre vdd 0 vx refn vbp outp outn preamp
 Xlatch vdd 0 outp outn clk_latch above decision latch
 Cabove above 0 5f
 Cdecision decision 0 5f
+
+* ACCURACY
+* At the default reltol of 1e-3 the threshold was off by up to 0.4 mV, and decisions
+* within 0.3 mV of it changed from frame to frame. At 3e-5 the offsets at two codes
+* matched a run at 1e-6 to within 0.05 mV.
+.param reltol = 3e-5
+.options reltol={reltol}

@@ -149,6 +149,14 @@ class OffsetTest(unittest.TestCase):
             self.assertAlmostEqual(result.step / MV, step, delta=0.015, msg=offset)
             self.assertAlmostEqual(result.untrimmed / MV, offset, delta=0.06, msg=offset)
 
+    def test_fine_step(self):
+        # offsets read to an eighth of the resolution give the step about eight times finer
+        for offset, step, code in [(3.3, 0.45, -7), (-1.1, 0.71, 1), (-14.0, 0.52, 26)]:
+            result = trim.run_trim(Comparator(offset * MV, step=step * MV), 1, trim.RESOLUTION / 8)
+            self.assertEqual(result.code, code, offset)
+            self.assertAlmostEqual(result.step / MV, step, delta=0.002, msg=offset)
+            self.assertAlmostEqual(result.untrimmed / MV, offset, delta=0.008, msg=offset)
+
 
 # WORST CASE
 

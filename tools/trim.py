@@ -26,11 +26,6 @@ TRAN_MAX_STEP_NS = 1.0
 TRAN_MARGIN_NS = 1.0  # the run ends this long after the last decision is read
 UNDECIDED_BAND = 0.25  # share of vdd either side of vdd/2 that is no decision
 
-# At the default reltol of 1e-3 the threshold was off by up to 0.4 mV, and decisions
-# within 0.3 mV of it changed from frame to frame. At 3e-5 the offsets at two codes
-# matched a run at 1e-6 to within 0.05 mV.
-SPICE_OPTIONS = "reltol=3e-5"
-
 
 class TrimError(Exception):
     pass
@@ -155,10 +150,12 @@ class TrimResult:
         return worst([self.trimmed, *self.checks.values()])
 
 
-def run_trim(frontend, votes=1):
+def run_trim(frontend, votes=1, step_resolution=RESOLUTION):
+    """The step comes from two offsets, each read to `step_resolution`, so it is read to about
+    a sixteenth of that."""
     code = search_code(frontend, votes)
-    untrimmed = measure_offset(frontend, 0, votes, -code * STEP_GUESS)
-    trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET)
+    untrimmed = measure_offset(frontend, 0, votes, -code * STEP_GUESS, resolution=step_resolution)
+    trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET, resolution=step_resolution)
 
     # STEP
     # A small code gives a coarse step, so the offset at 16 is measured for it.
@@ -166,7 +163,8 @@ def run_trim(frontend, votes=1):
         other, other_offset = code, trimmed
     else:
         other = STEP_CODE if code >= 0 else -STEP_CODE
-        other_offset = measure_offset(frontend, other, votes, untrimmed + other * STEP_GUESS)
+        other_offset = measure_offset(frontend, other, votes, untrimmed + other * STEP_GUESS,
+                                      resolution=step_resolution)
     step = (other_offset - untrimmed) / other
 
     return TrimResult(code, untrimmed, step, trimmed)
@@ -367,7 +365,6 @@ def write_deck(path, title, includes):
         "Rtrim_frame trim_frame 0 {frame_ns}",
         "Rtrim_decide trim_decide 0 {decide_ns}",
         ".save v(decision) v(vdd)",
-        f".option {SPICE_OPTIONS}",
         ".end",
     ]
     with open(path, "w") as handle:
