@@ -6,12 +6,14 @@ CONVERT_LOG := build/signoff/gansa.sim.convert/spec/convert/tt/run.log
 
 .PHONY: all convert test test-python signoff clean
 
-all: logic
+all: logic logic-routed
 
 include rtl/logic.mk
 include layout/layout.mk
 include design/crossings.mk
 include design/distortion.mk
+include design/accuracy.mk
+include design/cross_extract.mk
 
 convert: logic layout
 	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"
@@ -19,13 +21,13 @@ convert: logic layout
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^frame' $(CONVERT_LOG)
 
-test: logic layout test-python test-logic test-logic-model test-logic-cosim signoff
+test: logic logic-routed layout test-python test-logic test-logic-model test-logic-cosim signoff
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 	sh tests/trim_faults.sh
 
-signoff: logic layout
+signoff: logic logic-routed layout
 	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 

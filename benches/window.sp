@@ -1,10 +1,11 @@
-Gansa window: MSB plate delay and residue at the bit-8 strobe, 45 % duty, logic as the kit's cells
+Gansa window: MSB plate delay and residue at the bit-8 strobe, 45 % duty, routed logic as the kit's cells
 
 * INCLUDES
-* The synthesised logic is built by make logic from the same RTL that the other benches run.
+* The logic as the flow routed it, with its clock tree, port buffers and wire loads, built
+* by make logic-routed from the same RTL that the other benches run.
 .include ../cells/gansa_analog.spice
 .include ../cells/dac.spice
-.include $ROOT/build/logic/gansa_logic_gates.spice
+.include $ROOT/build/logic/gansa_logic_routed.spice
 
 * PARAMETERS
 .param period = {1/26e6}
@@ -32,7 +33,7 @@ Rin vin_source vin 100
 Xanalog vdd 0 vin vref clk start stop sample trim_step b8 b7 b6 b5 b4 b3 b2 b1 b0
 + 0 0 0 0 0 0 comp clk_logic gansa_analog
 Xlogic vdd 0 clk_logic rst_n comp b8 b7 b6 b5 b4 b3 b2 b1 b0 start stop sample trim_step
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0 valid gansa_logic_gates
++ code8 code7 code6 code5 code4 code3 code2 code1 code0 valid gansa_logic_routed
 
 * OUTPUT LOADS
 Ccode8 code8 0 5f
@@ -45,6 +46,10 @@ Ccode2 code2 0 5f
 Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cvalid valid 0 5f
+
+* ACCURACY
+.param reltol = 1e-3
+.options reltol={reltol}
 
 .control
 set num_threads=1

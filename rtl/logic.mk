@@ -45,6 +45,26 @@ $(LOGIC_BUILD)/gansa_logic_gates.json $(LOGIC_BUILD)/gansa_logic_gates.v &: $(LO
 $(LOGIC_BUILD)/gansa_logic_gates.spice: $(LOGIC_BUILD)/gansa_logic_gates.json tools/gates_spice.py
 	python3 tools/gates_spice.py $< $(LOGIC_KIT_SPICE) $@ --ports "$(LOGIC_PORTS)"
 
+# ROUTED LOGIC
+# The flow's final netlist with its clock tree and port buffers, each net loaded with its
+# routed wire capacitance, for the window bench. The flow bench reruns the same flow.
+LOGIC_FLOW_RESULTS := build/flow/results/sky130hd/gansa_logic/base
+LOGIC_FLOW_SOURCES := flow/harden.py flow/config.mk flow/gansa_logic.sdc $(wildcard flow/*.tcl)
+
+.PHONY: logic-routed
+
+logic-routed: $(LOGIC_BUILD)/gansa_logic_routed.spice
+
+$(LOGIC_FLOW_RESULTS)/6_final.v $(LOGIC_FLOW_RESULTS)/6_final.spef &: $(LOGIC_BUILD)/gansa_logic_gates.v $(LOGIC_FLOW_SOURCES)
+	python3 flow/harden.py
+
+$(LOGIC_BUILD)/gansa_logic_routed.json: $(LOGIC_FLOW_RESULTS)/6_final.v
+	yosys -q -p 'read_liberty -lib $(LOGIC_LIBERTY); read_verilog $<; hierarchy -top gansa_logic; write_json $@'
+
+$(LOGIC_BUILD)/gansa_logic_routed.spice: $(LOGIC_BUILD)/gansa_logic_routed.json $(LOGIC_FLOW_RESULTS)/6_final.spef tools/gates_spice.py
+	python3 tools/gates_spice.py $< $(LOGIC_KIT_SPICE) $@ --name gansa_logic_routed \
+	  --spef $(LOGIC_FLOW_RESULTS)/6_final.spef --ports "$(LOGIC_PORTS)"
+
 # RESET AND CONVERSION TEST IN ICARUS
 $(LOGIC_BUILD)/gansa_logic_tb.vvp: $(LOGIC_RTL) tests/logic/gansa_logic_tb.sv
 	@mkdir -p $(@D)

@@ -38,7 +38,7 @@ def port_net_name(port, index, width):
     return f"{port}{index}"
 
 
-def convert(netlist, top, orders, subckt_name, port_order):
+def convert(netlist, top, orders, subckt_name, port_order, wires=None):
     module = netlist["modules"][top]
     names = {}
 
@@ -93,15 +93,73 @@ def convert(netlist, top, orders, subckt_name, port_order):
         short = re.sub(r"^sky130_fd_sc_hd__", "", kind)
         instances.append(f"X{number}_{short} {' '.join(pins)} {kind}")
 
+    # ROUTED WIRES
+    # Each net's wire capacitance, lumped to vss, coupling included.
+    capacitors = []
+    for wire, farads in sorted((wires or {}).items()):
+        bit = net_bit(module, wire)
+        if bit not in names:
+            raise ValueError(f"routed net {wire} touches no cell pin or port")
+        capacitors.append(f"Cwire{len(capacitors) + 1} {names[bit]} vss {farads:.6g}")
+
     lines = [f".subckt {subckt_name} {' '.join(['vdd', 'vss'] + port_order)}"]
     lines += instances
+    lines += capacitors
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
+def net_bit(module, wire):
+    """The bit of a net named as the routed Verilog names it, bus bits as name[index]."""
+    nets = {name.lstrip("\\"): info["bits"] for name, info in module["netnames"].items()}
+    if wire in nets and len(nets[wire]) == 1:
+        return nets[wire][0]
+    match = re.match(r"^(.*)\[(\d+)\]$", wire)
+    if match and match.group(1) in nets:
+        bits = nets[match.group(1)]
+        index = int(match.group(2))
+        if index < len(bits):
+            return bits[index]
+    raise ValueError(f"routed net {wire} is not in the netlist")
+
+
+def read_spef(path):
+    """Total wire capacitance of each net of a SPEF file written without pin capacitance."""
+    scale = None
+    names = {}
+    wires = {}
+    section = None
+    with open(path) as spef:
+        for line in spef:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] == "*DESIGN_FLOW" and '"PIN_CAP NONE"' not in line:
+                raise ValueError(f"{path} holds pin capacitance in its net totals")
+            if fields[0] == "*C_UNIT":
+                scale = float(fields[1]) * {"PF": 1e-12, "FF": 1e-15}[fields[2].upper()]
+            elif fields[0] == "*NAME_MAP":
+                section = "names"
+            elif fields[0] == "*D_NET":
+                if scale is None:
+                    raise ValueError(f"{path} gives no *C_UNIT before its nets")
+                name = names.get(fields[1], fields[1])
+                wires[re.sub(r"\\(.)", r"\1", name)] = float(fields[2]) * scale
+                section = None
+            elif section == "names":
+                if re.match(r"^\*\d+$", fields[0]) and len(fields) == 2:
+                    names[fields[0]] = fields[1]
+                else:
+                    section = None
+    if not wires:
+        raise ValueError(f"{path} holds no nets")
+    return wires
+
+
 def main():
     parser = argparse.ArgumentParser(
-        description="Write a Yosys JSON netlist mapped on sky130_fd_sc_hd as a SPICE subcircuit.")
+        description="Write a Yosys JSON netlist mapped on sky130_fd_sc_hd as a SPICE subcircuit, "
+                    "with the routed wire capacitance of a SPEF file if one is given.")
     parser.add_argument("netlist", help="Yosys JSON netlist")
     parser.add_argument("kit_spice", help="the kit's sky130_fd_sc_hd.spice, for pin orders")
     parser.add_argument("output", help="SPICE file to write")
@@ -109,14 +167,16 @@ def main():
     parser.add_argument("--name", default="gansa_logic_gates")
     parser.add_argument("--ports", required=True,
                         help="signal ports in subcircuit order, after vdd and vss")
+    parser.add_argument("--spef", help="the routed netlist's SPEF, for each net's wire capacitance")
     arguments = parser.parse_args()
 
     with open(arguments.netlist) as source:
         netlist = json.load(source)
     orders = read_pin_orders(arguments.kit_spice)
     try:
-        text = convert(netlist, arguments.top, orders, arguments.name, arguments.ports.split())
-    except (KeyError, ValueError) as error:
+        wires = read_spef(arguments.spef) if arguments.spef else None
+        text = convert(netlist, arguments.top, orders, arguments.name, arguments.ports.split(), wires)
+    except (KeyError, ValueError, OSError) as error:
         sys.exit(f"gates_spice: {error}")
     with open(arguments.output, "w") as target:
         target.write(text)
