@@ -13,7 +13,9 @@ XMN2 starti startb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.1
 XCB top bottom sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1
 
 * RECHARGE TO VDD IN HOLD
-* Its n-well rides on top, so the drain junction stays reverse biased at vin + vdd.
+* Its n-well rides on top, so the drain junction is reverse biased whenever top is above vdd.
+* While tracking, top sits near vin + 0.93 vdd, so for inputs near ground the junction is
+* up to 0.14 V forward (0.32 V at vin = -0.2 V, fast), too little to draw current.
 XMPC vdd boot top top sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm on 300 fF: ns against ten clocks of hold
 XMNB bottom startb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sized as XMPC
 
