@@ -34,5 +34,7 @@ Rcref cmp_com_source cmp_inn 1k noisy=0
 Ccref cmp_inn 0 0.9p
 
 * ACCURACY
-.param block_reltol = 1e-5
+* At 1e-4 the model's rows read as at 1e-5 and 1e-6 at fast (accuracy note), and the
+* front end runs about a fifth faster.
+.param block_reltol = 1e-4
 .options reltol={block_reltol} vntol=1e-9

@@ -31,5 +31,7 @@ Iqx 0 vx pwl(0 0 {tq} 0 {tq + 0.1n} 10u {tq + 1.1n} 10u {tq + 1.2n} 0)
 Iqr 0 refn pwl(0 0 {tq + 30n} 0 {tq + 30.1n} 10u {tq + 31.1n} 10u {tq + 31.2n} 0)
 
 * ACCURACY
-.param block_reltol = 1e-5
+* At 1e-4 the model's rows read as at 1e-5 and 1e-6 at fast (accuracy note), and the
+* front end runs about a fifth faster.
+.param block_reltol = 1e-4
 .options reltol={block_reltol} vntol=1e-8

@@ -51,6 +51,12 @@ Ccode1 code1 0 5f
 Ccode0 code0 0 5f
 Cvalid valid 0 5f
 
+* ACCURACY
+* A near-Nyquist sine at fast moved 37 of 192 codes by one LSB between reltol 1e-3 and 1e-4
+* (design review, case F5). 1e-4 against 1e-5 has not been run.
+.param reltol = 1e-4
+.options reltol={reltol}
+
 .control
 set num_threads=1
 save vdd valid code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -51,7 +51,8 @@ Cdecision decision 0 5f
 
 * ACCURACY
 * At the default reltol of 1e-3 the threshold was off by up to 0.4 mV, and decisions
-* within 0.3 mV of it changed from frame to frame. At 3e-5 the offsets at two codes
-* matched a run at 1e-6 to within 0.05 mV.
+* within 0.3 mV of it changed from frame to frame. With trapezoidal steps at 3e-5 the
+* offset at code 0 was still 0.12 mV off and the step 0.015 mV off at fast, a third of
+* the step row's margin. Gear steps at 3e-5 give the step of a 3e-6 run.
 .param reltol = 3e-5
-.options reltol={reltol}
+.options reltol={reltol} method=gear

@@ -149,6 +149,13 @@ class OffsetTest(unittest.TestCase):
             self.assertAlmostEqual(result.step / MV, step, delta=0.015, msg=offset)
             self.assertAlmostEqual(result.untrimmed / MV, offset, delta=0.06, msg=offset)
 
+    def test_bracket_widens(self):
+        # at the end of the range the untrimmed offset lies 6 mV past the step bracket's guess
+        result = trim.run_trim(Comparator(25.0 * MV, step=0.52 * MV))
+        self.assertEqual(result.code, -31)
+        self.assertAlmostEqual(result.untrimmed / MV, 25.0, delta=0.06)
+        self.assertAlmostEqual(result.step / MV, 0.52, delta=0.015)
+
     def test_fine_step(self):
         # offsets read to an eighth of the resolution give the step about eight times finer
         for offset, step, code in [(3.3, 0.45, -7), (-1.1, 0.71, 1), (-14.0, 0.52, 26)]:

@@ -16,6 +16,7 @@ STEP_GUESS = 0.6e-3  # only centres the first bracket of a bisection
 RESOLUTION = 0.05 * LSB
 WIDE_BRACKET = 3 * LSB
 NARROW_BRACKET = 1.5 * LSB
+STEP_BRACKET = LSB  # about 16 steps of 10 % error
 STEP_MIN_CODE = 8
 STEP_CODE = 16
 
@@ -154,17 +155,22 @@ def run_trim(frontend, votes=1, step_resolution=RESOLUTION):
     """The step comes from two offsets, each read to `step_resolution`, so it is read to about
     a sixteenth of that."""
     code = search_code(frontend, votes)
-    untrimmed = measure_offset(frontend, 0, votes, -code * STEP_GUESS, resolution=step_resolution)
-    trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET, resolution=step_resolution)
+
+    # The search leaves the untrimmed offset within about a step of -code steps, so a
+    # narrower bracket than a blind one serves, and it widens itself if it misses.
+    untrimmed = measure_offset(frontend, 0, votes, -code * STEP_GUESS, STEP_BRACKET,
+                               step_resolution)
 
     # STEP
     # A small code gives a coarse step, so the offset at 16 is measured for it.
     if abs(code) >= STEP_MIN_CODE:
+        trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET, step_resolution)
         other, other_offset = code, trimmed
     else:
+        trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET)
         other = STEP_CODE if code >= 0 else -STEP_CODE
         other_offset = measure_offset(frontend, other, votes, untrimmed + other * STEP_GUESS,
-                                      resolution=step_resolution)
+                                      STEP_BRACKET, step_resolution)
     step = (other_offset - untrimmed) / other
 
     return TrimResult(code, untrimmed, step, trimmed)
