@@ -140,3 +140,15 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Attempt 1, track order: the four track positions of a column were tried in all 24 orders on the landed pattern and on one with the corner 7s moved a column outwards, 48 extractions (`signoff extract`). The bit-7 carry stayed between +0.09 and +0.13 LSB in every one. The order now drawn takes the bit-8 carry from -0.160 to -0.114 LSB. Tracks moved out from under the straps, and a pattern with all 8s on the outer rows, each made the spread of coupling between plates larger.
 - Attempt 2, bridge L from 3.34 to 3.35 um: the fast corner's DNL without mismatch fell from 0.318 to 0.258 LSB (`signoff sim signoff/gansa.toml model --corner tt,slow,fast --samples 0`). With each sample's mismatch taken from the earlier run, sample 8 at fast was still predicted at a carry of 0.40 LSB, too close to the limit.
 - Attempt 3, bridge L 3.37 um (0.2 fF above the sizing formula): the carries are centred between the fast corner's bit-7 carry and the slow corner's bit-5 and bit-8 carries. The seam error is +0.073, +0.108 and +0.017 LSB at tt, slow and fast (`signoff sim signoff/gansa.toml seam`), and the model's DNL is within -0.364 and +0.364 LSB over ten samples at each of tt, slow and fast (`signoff sim signoff/gansa.toml model --corner tt,slow,fast`, extracted array). Equal coupling per unit on every plate would remove the cause. It needs the straps or the tracks redrawn, which was not done.
+
+## Trim step not converged at reltol 3e-5
+
+- Seen: `make accuracy` ran the trim bench at fast, samples 1 and 2, at reltol 3e-5 and 3e-6. The step moved by 0.0069 mV in both samples, against a tenth of the trim_step row's margin, 0.0043 mV (commit 2f99b86 before the fix, extracted array).
+- Cause: two. The procedure reads each offset to 0.05 LSB, so the step from the offsets at codes 0 and 16 is quantised to about 0.007 mV, more than the margin allows. With the two offsets read to an eighth of that, the step still moved by 0.0146 mV in sample 2. Trapezoidal integration at 3e-5 put the untrimmed offset 0.12 mV from its value at 3e-6, 1e-6 and 3e-7, which agree.
+- Fix: the bench reads the two offsets behind the step to 0.00625 LSB (`run_trim`'s step resolution), and the trim front end integrates with Gear steps at 3e-5. Gear at 3e-5 gave the step of the 3e-6 trapezoidal run within 0.003 mV, with the maximum step at 0.5, 1 or 2 ns. Trapezoidal at 3e-6 would have cost 70 % more time a trial and Gear at 3e-5 costs about 25 % more (a scratch copy of the trim deck of fast sample 2, one ngspice process a setting). The untrimmed offset's search bracket was narrowed from ±3 to ±1 LSB around the search's estimate, which widens itself if it misses, to give back some of the trials.
+
+## Input side overstressed by an input under ground
+
+- Seen: the overrange bench at fast (ff, 1.98 V, 85 °C) with the input at -0.2 V, in a copy of its deck that saves the input side's nodes, held 2.18 V between gate and input of the six sampling PMOS for the whole hold (346 ns a frame), and the same between gate and plate of the six vref switches and across the bootstrap's XMPG and XMNG for the whole tracking phase (154 ns). The supply puts at most 1.98 V on any device for inputs in range. At -0.3 V these held 2.28 V and the sampling NMOS gates 2.04 V. Every code was right at -0.2 V at tt, slow and fast (`signoff sim` of the overrange bench, commit 7ba2c86 with the bench added, extracted array).
+- Cause: each of these gates or drains is driven to vdd while the other terminal follows vin, so it sees vdd - vin, more than the supply as soon as vin is under ground.
+- Fix: not made. The datasheet states the input's absolute range as vdd - 1.98 V to 1.6 V, so an input under ground must be clamped outside the macro at the highest supply. A redesign would keep every 1.8 V gate off vdd against vin, for example by dropping the sampling PMOS (the bootstrapped NMOS keeps about 0.9 vdd of drive at every input) and cascoding the vref switches and XMPG and XMNG. None of it has been simulated.

@@ -1,0 +1,72 @@
+# Simulation accuracy
+
+ngspice's default reltol of 1e-3 was written for circuits whose figures are a few per cent, and a SAR converter is read in fractions of a millivolt. We therefore give every bench whose figure is in millivolts or fractions of an LSB its own tolerance, set in its deck as `.param reltol` (the model's block decks use `block_reltol`, because the agreement bench runs them beside its own converter deck), and choose it by a convergence check: the bench runs at its tolerance and at a tenth of it at the corner where its margin is least, and the tolerance stands when the tenth moves every row by less than a tenth of its margin to the nearest limit.
+
+`make accuracy` (in `design/accuracy.mk`, outside CI) runs each pair through `signoff sim ... --at reltol=X,X/10`, which puts the override after the deck's own value. The command benches append the same override to the decks that they write (`tolerance_override` in `benches/model_blocks.py`). `tools/accuracy_table.py` reads both runs' rows and writes the table below, with each row's limit taken from `signoff/gansa.toml` and the files that it includes.
+
+## Tolerances
+
+| Bench | Deck that sets it | Tolerance | Integration | Corner of the check |
+|---|---|---|---|---|
+| dac_settling | `benches/dac_settling.cir` | 1e-3 | trapezoidal | tt, -40 and 85 °C, 1.8 and 1.62 V |
+| window | `benches/window.sp` | 1e-3 | trapezoidal | slow, -40 and 85 °C |
+| convert | `benches/convert.sp` | 1e-3 | trapezoidal | fast |
+| overrange | `benches/overrange.sp` | 1e-3 | trapezoidal | fast |
+| agreement | `benches/agreement.cir` | 1e-3 | trapezoidal | fast |
+| seam | `benches/seam.cir` | 1e-5 | trapezoidal | slow |
+| trim | `benches/trim_frontend.cir` | 3e-5 | Gear | fast, samples 1 and 2 |
+| model blocks | `benches/model_frontend.cir`, `benches/model_comparator.cir` | 1e-4 | trapezoidal | fast, without mismatch and samples 1 and 2 |
+
+The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
+
+The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
+
+## Results
+
+The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling, window, convert, agreement and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores), the window bench already on the routed logic. At that time the model's block decks inside the agreement bench were at 1e-5. overrange, trim and the model blocks were rerun by the same command after their changes: overrange on the tree committed as d0c8db9, trim with Gear steps and the model blocks at 1e-4 on the tree committed as 0cf892e. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+
+| Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| dac_settling | bridge_floor | tt temp=-40 | 0.001 | -55.155 mV | -55.032 | +0.123 | 45 | 0.003 | converged |
+| dac_settling | bridge_floor | tt temp=85 | 0.001 | -52.006 mV | -51.724 | +0.282 | 48.3 | 0.006 | converged |
+| dac_settling | msb_settling | tt temp=-40 | 0.001 | 0.5611 mV | 0.5609 | -0.0002 | 0.609 | 0.000 | converged |
+| dac_settling | msb_settling | tt temp=85 | 0.001 | 0.623 mV | 0.6232 | +0.0002 | 0.547 | 0.000 | converged |
+| dac_settling | msb_settling_low_supply | tt temp=-40 vdd=1.62 | 0.001 | 0.3792 mV | 0.3794 | +0.0002 | 0.791 | 0.000 | converged |
+| dac_settling | msb_settling_low_supply | tt temp=85 vdd=1.62 | 0.001 | 0.7064 mV | 0.7064 | +0 | 0.464 | 0.000 | converged |
+| window | bit_window | slow temp=-40 | 0.001 | 0.18531 mV | 0.20943 | +0.0241 | 0.961 | 0.025 | converged |
+| window | bit_window | slow temp=85 | 0.001 | 0.029233 mV | 0.073711 | +0.0445 | 1.1 | 0.041 | converged |
+| convert | convert_corners | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
+| convert | convert_typical | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
+| overrange | overrange_clipping | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
+| overrange | overrange_recovery | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
+| agreement | model_agreement | fast | 0.001 | 0 LSB | 0 | +0 | 1 | 0.000 | converged |
+| seam | bridge_seam | slow | 1e-05 | 0.10812 LSB | 0.10807 | -5e-05 | 0.142 | 0.000 | converged |
+| trim | residual_offset | fast sample 1 | 3e-05 | 0.2344 LSB | 0.2344 | +0 | 1.27 | 0.000 | converged |
+| trim | residual_offset | fast sample 2 | 3e-05 | 0.1406 LSB | 0.1406 | +0 | 1.36 | 0.000 | converged |
+| trim | trim_step | fast sample 1 | 3e-05 | 0.5831 mV | 0.5837 | +0.0006 | 0.0437 | 0.014 | converged |
+| trim | trim_step | fast sample 2 | 3e-05 | 0.5854 mV | 0.586 | +0.0006 | 0.046 | 0.013 | converged |
+| model | dnl_high | fast sample 1 | 0.0001 | 0.1667 LSB | 0.1667 | +0 | 0.333 | 0.000 | converged |
+| model | dnl_high | fast sample 2 | 0.0001 | 0.1517 LSB | 0.1517 | +0 | 0.348 | 0.000 | converged |
+| model | dnl_low | fast sample 1 | 0.0001 | -0.1667 LSB | -0.1667 | +0 | 0.333 | 0.000 | converged |
+| model | dnl_low | fast sample 2 | 0.0001 | -0.212 LSB | -0.212 | +0 | 0.288 | 0.000 | converged |
+| model | inl_high | fast sample 1 | 0.0001 | 0.2121 LSB | 0.2121 | +0 | 0.788 | 0.000 | converged |
+| model | inl_high | fast sample 2 | 0.0001 | 0.1194 LSB | 0.1194 | +0 | 0.881 | 0.000 | converged |
+| model | inl_ideal | fast sample 1 | 0.0001 | -0.6667 LSB | -0.6667 | +0 | nan |  | no limit |
+| model | inl_ideal | fast sample 2 | 0.0001 | 1.3333 LSB | 1.3333 | +0 | nan |  | no limit |
+| model | inl_low | fast sample 1 | 0.0001 | -0.2121 LSB | -0.2121 | +0 | 0.788 | 0.000 | converged |
+| model | inl_low | fast sample 2 | 0.0001 | -0.1358 LSB | -0.1358 | +0 | 0.864 | 0.000 | converged |
+| model | seam_dnl | fast | 0.0001 | 0.1971 LSB | 0.1971 | +0 | 0.303 | 0.000 | converged |
+| model | sndr | fast sample 1 | 0.0001 | 53.873 dB | 53.875 | +0.0023 | 3.98 | 0.001 | converged |
+| model | sndr | fast sample 2 | 0.0001 | 53.989 dB | 53.983 | -0.0063 | 4.08 | 0.002 | converged |
+| model | sndr_typical | fast sample 1 | 0.0001 | 53.873 dB | 53.875 | +0.0023 | 1.88 | 0.001 | converged |
+| model | sndr_typical | fast sample 2 | 0.0001 | 53.989 dB | 53.983 | -0.0063 | 1.98 | 0.003 | converged |
+
+Every row met the criterion. The largest change against its margin is the bit window's residue at 85 °C, 0.045 mV on a margin of 1.1 mV (0.04 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none.
+
+Earlier pairs of the same check, before the changes above: trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
+
+## Not checked
+
+- The design benches tracking (`make distortion`) and sine (`make distortion-sine`) were not run in pairs; the sine's tolerance is set from the review's run as above.
+- The transition bench chose its own tolerance by the same check (transition note), and the cross-extraction bench runs the seam deck at 1e-5 and 1e-6 every time (cross-extraction note).
+- The comparator, start-up, headroom, sampler and supply benches print nanoseconds, microseconds and microamperes with margins of tens of per cent, and run at the default.
