@@ -14,6 +14,7 @@ include design/crossings.mk
 include design/distortion.mk
 include design/accuracy.mk
 include design/cross_extract.mk
+include design/transitions.mk
 
 convert: logic layout
 	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"

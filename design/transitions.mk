@@ -1,0 +1,12 @@
+# TRANSITION LEVELS
+
+TRANSITIONS_CONFIG := design/transitions.toml
+TRANSITIONS_BUILD := build/transitions/run
+
+.PHONY: transitions
+
+# Each row runs at its own corner: typical with two mismatch samples, the fewest that
+# signoff takes, and slow without mismatch. About 16 core-minutes a run at typical.
+transitions: logic layout
+	signoff sim $(TRANSITIONS_CONFIG) transitions -j 2 --out $(TRANSITIONS_BUILD)
+	@echo "$(TRANSITIONS_BUILD)/spec: table.md, values.csv and a run folder a corner and sample"
