@@ -286,6 +286,15 @@ class FrontendTest(unittest.TestCase):
             self.assertEqual(frontend.frame_ns, 192.3077)
             self.assertEqual(trim.search_code(frontend), -7)
 
+    def test_trim_through_pipe(self):
+        # bisection steps continue the transient, and a code change drops its first frame
+        with self.frontend("comparator") as frontend:
+            result = trim.run_trim(frontend, 1, trim.RESOLUTION / 8)
+        self.assertEqual(result.code, -7)
+        self.assertAlmostEqual(result.untrimmed / MV, 4.5, delta=0.008)
+        self.assertAlmostEqual(result.step / MV, 0.6, delta=0.002)
+        self.assertAlmostEqual(result.trimmed / MV, 0.3, delta=0.06)
+
     def test_truncated_run_raises(self):
         with self.frontend("truncated") as frontend:
             with self.assertRaises(trim.TrimError):

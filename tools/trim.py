@@ -24,7 +24,8 @@ STEP_CODE = 16
 # which made a trial five times slower.
 TRAN_STEP_NS = 0.1
 TRAN_MAX_STEP_NS = 1.0
-TRAN_MARGIN_NS = 1.0  # the run ends this long after the last decision is read
+STOP_AFTER_NS = 0.5  # a trial stops this long after its last decision is read
+RUN_FRAMES = 64  # frames of one transient, after which a new one is started
 UNDECIDED_BAND = 0.25  # share of vdd either side of vdd/2 that is no decision
 
 
@@ -56,16 +57,18 @@ def decide(frontend, vin, code, votes=1):
     """Majority of `votes` MSB decisions, true when vin is above the threshold."""
     if votes < 1 or votes % 2 == 0:
         raise ValueError(f"votes must be a positive odd count, not {votes}")
-    decisions = list(frontend.frames(vin, code_to_pins(code), votes + 1))
-    if len(decisions) != votes + 1:
-        raise TrimError(f"asked for {votes + 1} frames, got {len(decisions)}")
+    # The first frame after a code change is dropped, because the taps are still
+    # recovering in it. A change of vin alone needs no such frame.
+    pins = code_to_pins(code)
+    changed = pins != getattr(frontend, "pins", None)
+    count = votes + 1 if changed else votes
+    decisions = list(frontend.frames(vin, pins, count))
+    if len(decisions) != count:
+        raise TrimError(f"asked for {count} frames, got {len(decisions)}")
     for decision in decisions:
         if not isinstance(decision, bool):
             raise TrimError(f"decision {decision!r} is not a boolean")
-
-    # Drop the first frame. The taps are still recovering from a code change in it,
-    # and a simulated trial starts there from its operating point.
-    return 2 * sum(decisions[1:]) > votes
+    return 2 * sum(decisions[count - votes:]) > votes
 
 
 # CODE SEARCH
@@ -248,7 +251,11 @@ class SpiceFrontend:
     """One ngspice process on a front-end deck, driven through a pipe.
 
     The process keeps its mismatch sample across alterparam and reset, so every
-    trial at one condition sees the same devices.
+    trial at one condition sees the same devices. A trial continues the transient
+    of the last one: the input and pin sources are altered at the end of a frame
+    and the run resumes, so that a bisection step costs one frame. A new transient
+    starts from the operating point with the bootstrap uncharged, so its first
+    frame is run and never read.
     """
 
     def __init__(self, deck, log=None, command=None):
@@ -263,8 +270,12 @@ class SpiceFrontend:
             check_transcript(self.send(["set num_threads=1"]))
             self.frame_ns = self.read_value("@rtrim_frame[resistance]")
             self.decide_ns = self.read_value("@rtrim_decide[resistance]")
-            if not 0 < self.decide_ns < self.frame_ns:
+            self.supply = self.read_value("@rtrim_supply[resistance]")
+            if not 0 < self.decide_ns < self.frame_ns - STOP_AFTER_NS:
                 raise TrimError(f"decide_ns {self.decide_ns} is not within frame_ns {self.frame_ns}")
+            self.pins = None
+            self.sources = {}
+            self.next_frame = None
         except BaseException:
             self.close()
             raise
@@ -305,17 +316,32 @@ class SpiceFrontend:
             raise TrimError(f"could not read {vector} from the deck") from None
 
     def frames(self, vin, pins, count):
-        commands = [f"alterparam vin_level={vin:.9g}"]
-        commands += [f"alterparam {name}={level}" for name, level in pin_params(pins).items()]
-        stop = (count - 1) * self.frame_ns + self.decide_ns + TRAN_MARGIN_NS
-        commands += [f"alterparam nframes={count}", "reset",
-                     f"tran {TRAN_STEP_NS}n {stop:.6g}n 0 {TRAN_MAX_STEP_NS}n"]
-        for frame in range(count):
+        sources = {"Vin": vin}
+        sources.update({f"Vt{index}": level * self.supply for index, level in enumerate(pins)})
+        fresh = self.next_frame is None or self.next_frame + count > RUN_FRAMES
+        first = 1 if fresh else self.next_frame
+        last = first + count - 1
+        stop = last * self.frame_ns + self.decide_ns + STOP_AFTER_NS
+        if fresh:
+            commands = [f"alterparam vin_level={vin:.9g}"]
+            commands += [f"alterparam {name}={level}" for name, level in pin_params(pins).items()]
+            commands += ["destroy all", "reset", "delete all", f"stop when time > {stop:.6g}n",
+                         f"tran {TRAN_STEP_NS}n {RUN_FRAMES * self.frame_ns:.6g}n 0 {TRAN_MAX_STEP_NS}n"]
+        else:
+            commands = ["delete all"]
+            commands += [f"alter {name} dc = {value:.9g}" for name, value in sources.items()
+                         if value != self.sources.get(name)]
+            commands += [f"stop when time > {stop:.6g}n", "resume"]
+        for index, frame in enumerate(range(first, last + 1)):
             at = (frame * self.frame_ns + self.decide_ns) * 1e-9
-            commands.append(f"meas tran trim_decision_{frame} find v(decision) at={at:.9g}")
-            commands.append(f"meas tran trim_supply_{frame} find v(vdd) at={at:.9g}")
-        commands.append("destroy all")
-        return parse_decisions(self.send(commands), count)
+            commands.append(f"meas tran trim_decision_{index} find v(decision) at={at:.9g}")
+            commands.append(f"meas tran trim_supply_{index} find v(vdd) at={at:.9g}")
+
+        # A failed trial leaves the transient in an unknown state, so the next one starts afresh.
+        self.next_frame = None
+        decisions = parse_decisions(self.send(commands), count)
+        self.pins, self.sources, self.next_frame = pins, sources, last + 1
+        return decisions
 
     def close(self):
         try:
@@ -364,12 +390,13 @@ def write_deck(path, title, includes):
     lines += [
         "",
         "* TRIAL",
-        ".param vin_level=0.6 nframes=2",
+        ".param vin_level=0.6",
         ".param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0",
         "",
-        "* Frame timing, read back from these resistors",
+        "* Frame timing and supply, read back from these resistors",
         "Rtrim_frame trim_frame 0 {frame_ns}",
         "Rtrim_decide trim_decide 0 {decide_ns}",
+        "Rtrim_supply trim_supply 0 {vdd}",
         ".save v(decision) v(vdd)",
         ".end",
     ]

@@ -1,17 +1,22 @@
+import math
 import re
 import sys
 
 # Stands in for `ngspice -p` on the trim deck. The threshold is Vcom + 4.5 mV
 # + 0.6 mV a code count, so the search must end at -7. The first frame of every
-# run is inverted, as a start-up frame would be.
+# transient and the first frame after the trim pins change are inverted, as a
+# start-up frame and a frame of recovering taps would be.
 OFFSET = 4.5e-3
 STEP = 0.6e-3
 FRAME_NS = 192.3077
 DECIDE_NS = 152.8462
+SUPPLY = 1.8
 
 mode = sys.argv[1]
-params = {"vin_level": 0.6, "nframes": 2}
+params = {"vin_level": 0.6}
 runs = 0
+stopped_ns = 0.0  # where the last run stopped
+changed_frame = 0  # first frame with the present pins
 
 
 def threshold():
@@ -31,22 +36,35 @@ for line in sys.stdin:
         print(f"@rtrim_frame[resistance] = {FRAME_NS:e}", flush=True)
     elif command == "print @rtrim_decide[resistance]":
         print(f"@rtrim_decide[resistance] = {DECIDE_NS:e}", flush=True)
+    elif command == "print @rtrim_supply[resistance]":
+        print(f"@rtrim_supply[resistance] = {SUPPLY:e}", flush=True)
     elif command.startswith("alterparam "):
         name, value = command[len("alterparam "):].split("=")
         params[name] = float(value) if name == "vin_level" else int(value)
-    elif command.startswith("tran "):
+    elif command.startswith("alter "):
+        name, value = re.match(r"alter (\w+) dc = (\S+)$", command).groups()
+        if name == "Vin":
+            params["vin_level"] = float(value)
+        else:
+            params[f"trim{name[2:]}"] = round(float(value) / SUPPLY)
+            changed_frame = math.ceil(stopped_ns / FRAME_NS)
+    elif command.startswith("stop when time > "):
+        stopped_ns = float(command.split()[-1].rstrip("n"))
+    elif command.startswith("tran ") or command == "resume":
+        if command.startswith("tran "):
+            changed_frame = 0
         runs += 1
         if mode == "truncated" and runs == 3:
             print("No. of Data Rows : 412", flush=True)
             sys.exit(0)
     elif command.startswith("meas tran "):
         name = command.split()[2]
-        frame = int(re.search(r"_(\d+)$", name).group(1))
+        frame = math.floor(float(command.split("at=")[1]) * 1e9 / FRAME_NS)
         if name.startswith("trim_supply"):
             value = 1.8
         else:
             high = params["vin_level"] > threshold()
-            if frame == 0:
+            if frame == 0 or frame == changed_frame:
                 high = not high
             value = 1.8 if high else 0.0
             if mode == "garbled" and runs == 3:
