@@ -23,7 +23,7 @@ The trim bench did not meet the criterion at first, and two changes were needed 
 
 ## Results
 
-The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling, window, convert, agreement and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores), the window bench already on the routed logic. At that time the model's block decks inside the agreement bench were at 1e-5. overrange, trim and the model blocks were rerun by the same command after their changes: overrange on the tree committed as d0c8db9, trim with Gear steps and the model blocks at 1e-4 on the tree committed as 0cf892e. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling, window, convert, agreement and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores), the window bench already on the routed logic. At that time the model's block decks inside the agreement bench were at 1e-5. overrange, trim and the model blocks were rerun by the same command after their changes: overrange on the tree committed as d0c8db9, the model blocks at 1e-4 on the tree committed as 0cf892e, and trim with Gear steps and its front end continued from trial to trial at commit 19cf739. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
 
 | Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,9 +42,9 @@ The runs were made on 25 December 2026 with the capacitor array extracted and ev
 | agreement | model_agreement | fast | 0.001 | 0 LSB | 0 | +0 | 1 | 0.000 | converged |
 | seam | bridge_seam | slow | 1e-05 | 0.10812 LSB | 0.10807 | -5e-05 | 0.142 | 0.000 | converged |
 | trim | residual_offset | fast sample 1 | 3e-05 | 0.2344 LSB | 0.2344 | +0 | 1.27 | 0.000 | converged |
-| trim | residual_offset | fast sample 2 | 3e-05 | 0.1406 LSB | 0.1406 | +0 | 1.36 | 0.000 | converged |
-| trim | trim_step | fast sample 1 | 3e-05 | 0.5831 mV | 0.5837 | +0.0006 | 0.0437 | 0.014 | converged |
-| trim | trim_step | fast sample 2 | 3e-05 | 0.5854 mV | 0.586 | +0.0006 | 0.046 | 0.013 | converged |
+| trim | residual_offset | fast sample 2 | 3e-05 | 0.1875 LSB | 0.1406 | -0.0469 | 1.36 | 0.035 | converged |
+| trim | trim_step | fast sample 1 | 3e-05 | 0.5837 mV | 0.5837 | +0 | 0.0437 | 0.000 | converged |
+| trim | trim_step | fast sample 2 | 3e-05 | 0.5848 mV | 0.5854 | +0.0006 | 0.0454 | 0.013 | converged |
 | model | dnl_high | fast sample 1 | 0.0001 | 0.1667 LSB | 0.1667 | +0 | 0.333 | 0.000 | converged |
 | model | dnl_high | fast sample 2 | 0.0001 | 0.1517 LSB | 0.1517 | +0 | 0.348 | 0.000 | converged |
 | model | dnl_low | fast sample 1 | 0.0001 | -0.1667 LSB | -0.1667 | +0 | 0.333 | 0.000 | converged |
@@ -63,7 +63,7 @@ The runs were made on 25 December 2026 with the capacitor array extracted and ev
 
 Every row met the criterion. The largest change against its margin is the bit window's residue at 85 °C, 0.045 mV on a margin of 1.1 mV (0.04 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none.
 
-Earlier pairs of the same check, before the changes above: trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
+Earlier pairs of the same check, before the changes above: trim with Gear steps before its front end was continued from trial to trial gave the same verdict (step changes of 0.0006 mV); trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
 
 ## Not checked
 

@@ -78,6 +78,8 @@ Each failure met while designing, with its cause and fix. Figures come from the 
 
 - Seen: the first cut needed about 86 trials a sample, and then 43 to 50 trials of five-clock frames, about 6.5 minutes a sample, against a plan of 30 core-minutes for all 18 samples.
 - Fix so far: the step comes from the offsets at code 0 and at the trim code, bracket ends are checked only when never decided, and the front end's frame is four clocks. The bench is still over the plan's budget (see the README's run times).
+- Seen again: with Gear steps and the step's offsets read finer (next entries), a sample took 340 s at tt against 224 s before (`signoff sim signoff/gansa.toml trim --corner tt --samples 2`, commit 0cf892e, two samples side by side on an idle machine).
+- Fix: every trial restarted a transient from its operating point and ran a frame that was never read, because the bootstrap starts uncharged. The front end now keeps one transient across trials and alters the input and pin sources at the end of a frame, so a bisection step costs one frame, and the procedure drops the first frame only after a change of code, which is what the taps need. 72 frames a sample in place of about 130. The same two samples took 226 s and gave the same untrimmed and residual offsets, and steps 0.0006 and 0.0017 mV apart (commit 19cf739).
 
 ## Trim step short of 0.6 mV
 
