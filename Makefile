@@ -22,7 +22,10 @@ convert: logic layout
 	signoff sim $(CONFIG) convert --corner tt
 	@grep '^frame' $(CONVERT_LOG)
 
-test: logic logic-routed layout test-python test-logic test-logic-model test-logic-cosim signoff
+# The flow behind the routed logic takes two minutes of one core, so the short tests run beside it.
+test:
+	$(MAKE) -j4 logic logic-routed layout test-python test-logic test-logic-model test-logic-cosim
+	$(MAKE) signoff
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

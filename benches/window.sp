@@ -54,7 +54,9 @@ Cvalid valid 0 5f
 .control
 set num_threads=1
 save vdd clk start xanalog.clk_latch xanalog.xdac.ref8 xanalog.xdac.ref7 xanalog.vx xanalog.refn
-tran 0.05n 640n
+* A 0.5 ns maximum step: left to itself ngspice holds its step to the print step, which
+* took two to four times as long and moved no figure by a tenth of its margin.
+tran 0.05n 565n 0 0.5n
 
 * EDGE THAT ENDS TRACKING
 * START falls on the first frame's clock 3. The rising edge before it is found

@@ -55,7 +55,9 @@ LOGIC_FLOW_SOURCES := flow/harden.py flow/config.mk flow/gansa_logic.sdc $(wildc
 
 logic-routed: $(LOGIC_BUILD)/gansa_logic_routed.spice
 
-$(LOGIC_FLOW_RESULTS)/6_final.v $(LOGIC_FLOW_RESULTS)/6_final.spef &: $(LOGIC_BUILD)/gansa_logic_gates.v $(LOGIC_FLOW_SOURCES)
+# harden.py makes the logic first, so it waits for all of it, not to race a parallel make.
+$(LOGIC_FLOW_RESULTS)/6_final.v $(LOGIC_FLOW_RESULTS)/6_final.spef &: $(LOGIC_BUILD)/gansa_logic_gates.v \
+  $(LOGIC_BUILD)/gansa_logic_gates.spice $(LOGIC_BUILD)/gansa_logic.vvp $(LOGIC_FLOW_SOURCES)
 	python3 flow/harden.py
 
 $(LOGIC_BUILD)/gansa_logic_routed.json: $(LOGIC_FLOW_RESULTS)/6_final.v
