@@ -17,13 +17,13 @@ ngspice's default reltol of 1e-3 was written for circuits whose figures are a fe
 | trim | `benches/trim_frontend.cir` | 3e-5 | Gear | fast, samples 1 and 2 |
 | model blocks | `benches/model_frontend.cir`, `benches/model_comparator.cir` | 1e-4 | trapezoidal | fast, without mismatch and samples 1 and 2 |
 
-The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
+The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. Left without a maximum step, ngspice held their step to the print step (0.05 or 0.1 ns), so the window, convert, overrange and agreement decks now give 0.5 ns. That made them two to four times faster (the window bench at slow from about 500 to 110 s), moved the window's residue by 0.02 mV and no code, and the pairs below were run with it. The supply bench kept the print step, because its current moved by 2 % with it (110.0 against 112.1 µA at tt, `signoff sim signoff/gansa.toml supply --corner tt`), and its energy rows are still to come. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
 
 The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
 
 ## Results
 
-The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling, window, convert, agreement and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores), the window bench already on the routed logic. At that time the model's block decks inside the agreement bench were at 1e-5. overrange, trim and the model blocks were rerun by the same command after their changes: overrange on the tree committed as d0c8db9, the model blocks at 1e-4 on the tree committed as 0cf892e, and trim with Gear steps and its front end continued from trial to trial at commit 19cf739. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: the model blocks at 1e-4 on the tree committed as 0cf892e, trim with Gear steps and its front end continued from trial to trial at commit 19cf739, and window, convert, overrange and agreement at commit 3a7de78, once their decks had a maximum step of 0.5 ns (above). The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
 
 | Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -33,8 +33,8 @@ The runs were made on 25 December 2026 with the capacitor array extracted and ev
 | dac_settling | msb_settling | tt temp=85 | 0.001 | 0.623 mV | 0.6232 | +0.0002 | 0.547 | 0.000 | converged |
 | dac_settling | msb_settling_low_supply | tt temp=-40 vdd=1.62 | 0.001 | 0.3792 mV | 0.3794 | +0.0002 | 0.791 | 0.000 | converged |
 | dac_settling | msb_settling_low_supply | tt temp=85 vdd=1.62 | 0.001 | 0.7064 mV | 0.7064 | +0 | 0.464 | 0.000 | converged |
-| window | bit_window | slow temp=-40 | 0.001 | 0.18531 mV | 0.20943 | +0.0241 | 0.961 | 0.025 | converged |
-| window | bit_window | slow temp=85 | 0.001 | 0.029233 mV | 0.073711 | +0.0445 | 1.1 | 0.041 | converged |
+| window | bit_window | slow temp=-40 | 0.001 | 0.16329 mV | 0.20973 | +0.0464 | 0.96 | 0.048 | converged |
+| window | bit_window | slow temp=85 | 0.001 | 0.028552 mV | 0.079295 | +0.0507 | 1.09 | 0.047 | converged |
 | convert | convert_corners | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
 | convert | convert_typical | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
 | overrange | overrange_clipping | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
@@ -61,7 +61,7 @@ The runs were made on 25 December 2026 with the capacitor array extracted and ev
 | model | sndr_typical | fast sample 1 | 0.0001 | 53.873 dB | 53.875 | +0.0023 | 1.88 | 0.001 | converged |
 | model | sndr_typical | fast sample 2 | 0.0001 | 53.989 dB | 53.983 | -0.0063 | 1.98 | 0.003 | converged |
 
-Every row met the criterion. The largest change against its margin is the bit window's residue at 85 °C, 0.045 mV on a margin of 1.1 mV (0.04 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none.
+Every row met the criterion. The largest change against its margin is the bit window's residue, 0.05 mV on a margin of about 1 mV (0.05 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none.
 
 Earlier pairs of the same check, before the changes above: trim with Gear steps before its front end was continued from trial to trial gave the same verdict (step changes of 0.0006 mV); trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
 
