@@ -13,14 +13,13 @@ WARMUP = 1  # the first valid frame takes its input during reset
 RELEASE = 20.75 * blocks.PERIOD
 FIRST = RELEASE + 22 * blocks.PERIOD  # a quarter period into clock 7 of the first valid frame
 EDGE = 0.3e-9
-MAX_STEP = 0.5e-9  # left to the print step, the run took twice as long for the same codes
 
 
 def level(code):
     return (code + 0.5) * blocks.LSB
 
 
-def converter_deck(path, includes, fragment, levels, max_step=None):
+def converter_deck(path, includes, fragment, levels):
     """The converter on transistors, vin held at each level for one frame."""
     points = [(0.0, levels[0])]
     for index, value in enumerate(levels[1:], start=1):
@@ -40,7 +39,7 @@ def converter_deck(path, includes, fragment, levels, max_step=None):
         deck.write(".ic v(xdut.xanalog.y)=0.9\n")
         deck.write(".control\nset num_threads=1\n")
         deck.write(f"save vdd valid {bits}\n")
-        deck.write(f"tran 0.1n {stop:.6e}" + (f" 0 {max_step:.3g}" if max_step else "") + "\n")
+        deck.write(f"tran 0.1n {stop:.6e}\n")
         deck.write("let half = v(vdd)[0]/2\n")
         for frame in range(1, len(levels) + 1):
             deck.write(f"meas tran valid_at when v(valid)=$&half rise={frame}\n")
@@ -80,7 +79,7 @@ def main():
         with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
             text = fragment.read()
         deck = os.path.join(folder, "agreement.cir")
-        converter_deck(deck, includes, text, levels, MAX_STEP)
+        converter_deck(deck, includes, text, levels)
         values = blocks.run(deck, os.path.join(folder, "agreement.log"), 1500)
         transistor = []
         for frame in range(1, len(levels) + 1):

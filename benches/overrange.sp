@@ -88,9 +88,7 @@ Cvalid valid 0 5f
 set num_threads=1
 save vdd vref_source valid sample code8 code7 code6 code5 code4 code3 code2 code1 code0
 save i(Vin) i(Vss_boot) i(Vss_array)
-* A 0.5 ns maximum step: left to itself ngspice holds its step to the print step, which
-* took two to four times as long and moved no figure by a tenth of its margin.
-tran 0.1n 4.95u 0 0.5n
+tran 0.1n 4.95u
 
 * CODES
 * The k-th valid pulse carries the k-th input. A first valid before 43 periods would

@@ -54,8 +54,9 @@ Cvalid valid 0 5f
 .control
 set num_threads=1
 save vdd clk start xanalog.clk_latch xanalog.xdac.ref8 xanalog.xdac.ref7 xanalog.vx xanalog.refn
-* A 0.5 ns maximum step: left to itself ngspice holds its step to the print step, which
-* took two to four times as long and moved no figure by a tenth of its margin.
+* A 0.5 ns maximum step: left to itself ngspice holds its step to the print step, which took
+* four times as long and moved the residue by 0.02 mV (accuracy note). The code benches keep
+* the print step, because at 0.5 ns they misread codes at tt.
 tran 0.05n 565n 0 0.5n
 
 * EDGE THAT ENDS TRACKING

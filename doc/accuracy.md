@@ -17,13 +17,13 @@ ngspice's default reltol of 1e-3 was written for circuits whose figures are a fe
 | trim | `benches/trim_frontend.cir` | 3e-5 | Gear | fast, samples 1 and 2 |
 | model blocks | `benches/model_frontend.cir`, `benches/model_comparator.cir` | 1e-4 | trapezoidal | fast, without mismatch and samples 1 and 2 |
 
-The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. Left without a maximum step, ngspice held their step to the print step (0.05 or 0.1 ns), so the window, convert, overrange and agreement decks now give 0.5 ns. That made them two to four times faster (the window bench at slow from about 500 to 110 s), moved the window's residue by 0.02 mV and no code, and the pairs below were run with it. The supply bench kept the print step, because its current moved by 2 % with it (110.0 against 112.1 µA at tt, `signoff sim signoff/gansa.toml supply --corner tt`), and its energy rows are still to come. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
+The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. Left without a maximum step, ngspice holds the step to the print step (0.05 or 0.1 ns). The window deck now gives 0.5 ns, which made it four times faster at slow (about 500 against 110 s) and moved its residue by 0.02 mV, and its pair below was run with it. The code benches keep the print step: at 0.5 ns, CI read three codes 1 LSB off at tt, although the pair at fast agreed (failure log, "Codes misread at tt with a 0.5 ns maximum step"). The check divides reltol alone, so it says nothing of a maximum step. The supply bench kept the print step, because its current moved by 2 % with it (110.0 against 112.1 µA at tt, `signoff sim signoff/gansa.toml supply --corner tt`), and its energy rows are still to come. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
 
 The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
 
 ## Results
 
-The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: the model blocks at 1e-4 on the tree committed as 0cf892e, trim with Gear steps and its front end continued from trial to trial at commit 19cf739, and window, convert, overrange and agreement at commit 3a7de78, once their decks had a maximum step of 0.5 ns (above). The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: the model blocks at 1e-4 on the tree committed as 0cf892e, trim with Gear steps and its front end continued from trial to trial at commit 19cf739, the window at commit 3a7de78 with its maximum step of 0.5 ns, and convert, overrange and agreement on the print step again at the commit after it. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
 
 | Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|

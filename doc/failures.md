@@ -154,3 +154,9 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: the overrange bench at fast (ff, 1.98 V, 85 °C) with the input at -0.2 V, in a copy of its deck that saves the input side's nodes, held 2.18 V between gate and input of the six sampling PMOS for the whole hold (346 ns a frame), and the same between gate and plate of the six vref switches and across the bootstrap's XMPG and XMNG for the whole tracking phase (154 ns). The supply puts at most 1.98 V on any device for inputs in range. At -0.3 V these held 2.28 V and the sampling NMOS gates 2.04 V. Every code was right at -0.2 V at tt, slow and fast (`signoff sim` of the overrange bench, commit 7ba2c86 with the bench added, extracted array).
 - Cause: each of these gates or drains is driven to vdd while the other terminal follows vin, so it sees vdd - vin, more than the supply as soon as vin is under ground.
 - Fix: not made. The datasheet states the input's absolute range as vdd - 1.98 V to 1.6 V, so an input under ground must be clamped outside the macro at the highest supply. A redesign would keep every 1.8 V gate off vdd against vin, for example by dropping the sampling PMOS (the bootstrapped NMOS keeps about 0.9 vdd of drive at every input) and cascoding the vref switches and XMPG and XMNG. None of it has been simulated.
+
+## Codes misread at tt with a 0.5 ns maximum step
+
+- Seen: with a 0.5 ns maximum step in the convert, overrange and agreement decks, CI read code 509 as 508 in the convert and overrange benches and codes 255 and 31 as 254 and 30 in the agreement bench, at tt only (clean-clone CI at commit 3a7de78, extracted array). Every row still passed, but model_agreement stood at its limit of 1 LSB. The accuracy check had run these benches at fast, where reltol 1e-3 and 1e-4 gave the same right codes with that step.
+- Cause: the step had been limited to the print step (0.1 ns) only because no maximum step was given. At 0.5 ns, with reltol 1e-3, the held sample at tt was off by over half an LSB. The convergence check divides reltol alone, so it cannot see an error that the maximum step makes, and it ran at one corner.
+- Fix: the code benches keep the print step, with which every code was right at every corner in the clean-clone CI run before (commit c68f5e9). The window bench keeps 0.5 ns, because its residue is the difference of two readings in one frame and moved by 0.02 mV against the print step.
