@@ -9,10 +9,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 from gates_spice import logical_lines  # noqa: E402
-from seam import FIGURE, MIM, BenchError, capacitances, cdac_lines, number  # noqa: E402
+from seam import MIM, BenchError, capacitances, cdac_lines, number, read_figures  # noqa: E402
 
 SEAM_LIMIT = 0.25  # bridge_seam row, LSB either side
-FIGURES = ["unit_step_mv", "lsb_section_step_mv", "seam_error_lsb", "cu_ff", "cb_ff"]
 Y_NETS = ["p3", "p2", "p1", "p0", "vss", "track"]
 VX_NETS = ["p8", "p7", "p6", "p5", "p4", "px", "vss"]
 UNITS = {"p8": 16, "p7": 8, "p6": 4, "p5": 2, "p4": 1, "px": 1, "p3": 8, "p2": 4, "p1": 2, "p0": 1}
@@ -159,7 +158,7 @@ def simulate(decks, spiceinit, timeout=1200):
             log = open(os.path.join(folder, "seam.log"), "w")
             jobs[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                            stderr=subprocess.STDOUT), log)
-        return {name: figures(process.wait(timeout=timeout), log.name)
+        return {name: read_figures(process.wait(timeout=timeout), log.name)
                 for name, (process, log) in jobs.items()}
     finally:
         for process, log in jobs.values():
@@ -167,22 +166,6 @@ def simulate(decks, spiceinit, timeout=1200):
                 process.kill()
                 process.wait()
             log.close()
-
-
-def figures(status, log):
-    with open(log) as handle:
-        text = handle.read()
-    if status != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"ngspice failed, see {log}")
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            values[match.group(1)] = match.group(2)
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise BenchError(f"ngspice printed no {', '.join(missing)}, see {log}")
-    return {name: float(values[name]) for name in FIGURES}
 
 
 def seam_bench(folder):

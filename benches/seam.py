@@ -11,6 +11,7 @@ from model_blocks import tolerance_override  # noqa: E402
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+FIGURES = ["unit_step_mv", "lsb_section_step_mv", "seam_error_lsb", "cu_ff", "cb_ff"]
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
@@ -89,6 +90,23 @@ def capacitances(body):
     return bridge, coupling, to_others
 
 
+def read_figures(status, log):
+    """The seam deck's figures from its ngspice log, each a number."""
+    with open(log) as handle:
+        text = handle.read()
+    if status != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        raise BenchError(f"ngspice failed, see {log}")
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = match.group(2)
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}, see {log}")
+    return {name: float(values[name]) for name in FIGURES}
+
+
 def main():
     try:
         header = environment("SIGNOFF_HEADER")
@@ -115,28 +133,14 @@ def main():
         with open(log, "w") as handle:
             status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
                                     stderr=subprocess.STDOUT, timeout=1200).returncode
-        with open(log) as handle:
-            text = handle.read()
-        if status != 0 or re.search(r"^\s*error", text, re.I | re.M):
-            raise BenchError(f"ngspice failed, see {log}")
-        figures = {}
-        for line in text.splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = match.group(2)
-        wanted = ["unit_step_mv", "lsb_section_step_mv", "seam_error_lsb", "cu_ff", "cb_ff"]
-        missing = [name for name in wanted if name not in figures]
-        if missing:
-            raise BenchError(f"ngspice printed no {', '.join(missing)}, see {log}")
-        for name in wanted:
-            float(figures[name])
+        figures = read_figures(status, log)
     except (BenchError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"seam bench failed: {error}", file=sys.stderr)
         return 1
 
     # FIGURES
-    for name in wanted:
-        print(f"{name} = {float(figures[name]):.5g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
     print(f"cpy_ff = {cpy * 1e15:.4f}")
     print(f"cxy_ff = {cxy * 1e15:.4f}")
     print(f"bridge_w_um = {bridge_w:g}")

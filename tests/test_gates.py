@@ -7,7 +7,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import gates_spice  # noqa: E402
 
-SPEF = os.path.join(ROOT, "tests", "cases", "routed_wires.spef")
+SPEF = os.path.join(ROOT, "tests", "cases", "routed_wires_spef.txt")
 ORDERS = {"sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]}
 
 
@@ -49,7 +49,7 @@ class RoutedWires(unittest.TestCase):
     def test_femtofarad_unit(self):
         with open(SPEF) as handle:
             text = handle.read().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
-        with tempfile.NamedTemporaryFile("w", suffix=".spef", delete=False) as handle:
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
             handle.write(text)
         try:
             self.assertAlmostEqual(gates_spice.read_spef(handle.name)["_000_"], 2e-18)
@@ -61,7 +61,7 @@ class RoutedWires(unittest.TestCase):
                          ("*D_NET", "*X_NET")):
             with open(SPEF) as handle:
                 text = handle.read().replace(old, new)
-            with tempfile.NamedTemporaryFile("w", suffix=".spef", delete=False) as handle:
+            with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
                 handle.write(text)
             try:
                 with self.assertRaises(ValueError, msg=old):
