@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan side by side, and again once the whole converter worked on the schematic. Each case is listed with the fix taken, the bench, row or test that answers it, and its last result. Results name the run that made them and say whether they come from the schematic or the extracted array.
+The plan was reviewed before design work by reading the specification and the plan side by side, again once the whole converter worked on the schematic, again once it was signed off, and once more for the energy budget and the 10-bit version. Each case is listed with the fix taken, the bench, row or test that answers it, and its last result. Results name the run that made them and say whether they come from the schematic or the extracted array.
 
 Findings of the plan's review
 -----------------------------
@@ -51,7 +51,7 @@ Findings of the plan's review
      - medium
      - Majority of an odd count a step, first frame after a code change ignored
      - trim known-answer tests; trim bench
-     - 72 Python tests pass and the three planted trim bugs are caught (``make test`` in the CI run at commit ba29075); residual_offset at most 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - 79 Python tests pass, among them the continued front end through a stand-in ngspice that inverts the first frame after a code change, and the three planted trim bugs are caught (``make test`` in the CI run at commit b1a2326); residual_offset at most 0.55 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
    * - R7
      - Reset released mid-frame can put a half-converted code out as valid
      - high
@@ -63,19 +63,19 @@ Findings of the plan's review
      - medium
      - Convert bench at 45 % duty at every corner, inputs either side of the major carries; window bench with the logic as cells (D3)
      - convert_corners at slow; project row bit_window
-     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.19 mV at slow, 16.6 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.16 mV at slow with the routed logic, 16.4 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
    * - R9
      - CI time of the trim search on the whole converter
      - medium
      - Trim on a front end that stops at the bit-8 strobe; budget from a timed frame
      - README's bench times and CI wall time
-     - The whole CI run took 1346 s on 8 cores, the trim bench 64 of its 152 core-minutes (CI at commit ba29075, README's bench table)
+     - The whole CI run took 1418 s on 8 cores, the trim bench 59 of its 152 core-minutes (CI at commit b1a2326, README's bench table)
    * - R10
      - Trim range and step from first numbers
      - medium
      - Taps set from the simulated step (see D6)
      - trim bench prints the untrimmed offset and the step; project row trim_step
-     - Step 0.600 to 0.617 mV at tt, 0.612 to 0.638 mV at slow, 0.570 to 0.597 mV at fast; untrimmed offset -1.7 to 6.9 mV, inside the 31 steps each side (17.7 mV at least) (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - Step 0.598 to 0.613 mV at tt, 0.618 to 0.636 mV at slow, 0.574 to 0.589 mV at fast; untrimmed offset -1.7 to 6.9 mV, inside the 31 steps each side (17.8 mV at least) (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
 
 Cases from the second review
 ----------------------------
@@ -103,7 +103,7 @@ These cases held for the plan and were fixed in the design.
      - high
      - Search at 27 °C and 1.8 V at the corner's process and mismatch, then the largest offset over the four supply and temperature extremes
      - trim bench, residual_offset
-     - Met: largest residual over the four supply and temperature extremes 0.56 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - Met: largest residual over the four supply and temperature extremes 0.55 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
    * - C3
      - The first valid code after reset is sampled through an uncharged bootstrap
      - high
@@ -143,7 +143,7 @@ Cases of the review's second round, held against the converter as it stood on th
      - high
      - Window bench at slow, 45 % duty, with the synthesised logic as kit cells on transistors and the extracted array
      - project row bit_window (window bench)
-     - Met: MSB switch gate 0.94 ns after the clock edge, 16.6 ns before the strobe, residue 0.19 mV at -40 °C and 0.06 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); 0.18 mV on the schematic before the array was drawn. No delayed latch clock was needed. The flow hardens the same Yosys netlist (setup slack 0.165 ns at the slow Liberty view); its clock tree and output buffers, about 1 ns at that view, are not in the window bench
+     - Met: MSB switch gate 0.94 ns after the clock edge, 16.6 ns before the strobe, residue 0.19 mV at -40 °C and 0.06 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array); 0.18 mV on the schematic before the array was drawn. No delayed latch clock was needed. Since then the window bench runs the logic as the flow routed it, clock tree and port buffers included (F lesser below): residue 0.16 mV (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
    * - D4
      - The model, the faults, the agreement and the drawn array could push CI past 30 minutes
      - medium
@@ -161,7 +161,107 @@ Cases of the review's second round, held against the converter as it stood on th
      - medium
      - Tap spacing scaled from the measured step
      - project row trim_step (trim bench, six samples at every corner)
-     - Met: step 0.570 to 0.638 mV over six samples at each of tt, slow and fast, mean 0.610 mV at tt (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - Met: step 0.574 to 0.636 mV over six samples at each of tt, slow and fast, mean 0.607 mV at tt, with the step's offsets read to 0.00625 LSB on Gear steps (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+
+The built converter
+-------------------
+
+Cases of the review's third round, held against the converter as signed off, with their second methods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - F1
+     - Magic counts each MIM's own area a second time between its plates, and the seam rests on that one extraction
+     - medium
+     - No change to the bridge, which was sized from a Cpy holding the same excess; a second extractor beside Magic
+     - ``make cross-extract`` (KLayout-PEX 2.5D, MIMs left to the kit's model); project row bridge_seam
+     - Seam +0.073 LSB on Magic's extraction and +0.032 LSB on KLayout-PEX's at tt, 0.041 LSB apart. Magic puts 1.38 to 1.41 fF a unit between the plate nets and KLayout-PEX 0.64 to 0.67 fF, Cxy 1.241 against 0.414 fF, Cpy 31.2 against 19.9 fF (``make cross-extract`` at commit 8ea66b3, 25 December 2026, extracted array; cross-extraction note)
+   * - F2
+     - The agreement bench reads code centres, so a model-transistor difference under 0.5 LSB passes unseen
+     - medium
+     - Transition bench: four transition levels bisected on the transistors to 0.05 LSB beside the noise-free model's
+     - ``make transitions`` (design rows at most 0.2 LSB, outside CI)
+     - Open. Without mismatch at tt every level agrees within 0.094 LSB. With mismatch the model's sample is another draw of the kit's mismatch than the converter's (E3), so the four levels move together by +1.1 LSB (sample 1) and -0.5 LSB (sample 2), with a spread of 0.10 and 0.15 LSB. At slow without mismatch -0.125 to -0.325 LSB, traced to ``comparator_threshold_v`` (the mean injection of the flat frames) and to the previous sample's kick, which the model lacks (``make transitions`` at commit d03ab27, 25 December 2026, extracted array; transition note)
+   * - F3
+     - CI over its 30 minutes (1998 s in the review's clean-clone run)
+     - medium
+     - Cheaper trim and model benches with every corner, sample and row kept; 25 minutes for the 9-bit configurations with the energy work
+     - CI wall time in the README
+     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
+   * - F4
+     - 284 fJ a conversion step against about 85 fJ for the open SKY130 peer
+     - medium
+     - The plan's energy budget (preamp at most 26 µA, vdd at most 42 µA, vref at most 9 µA)
+     - supply design bench and energy rows, with the energy work
+     - Open, not yet built: 110 µA from vdd and 32.0 µA from vref at tt (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array, supply bench)
+   * - F5
+     - Transistor benches at ngspice's default reltol, while three rows are read in fractions of a millivolt
+     - high
+     - Each bench's tolerance set in its deck by a convergence check (a tenth of it moves every row by less than a tenth of its margin)
+     - ``make accuracy``; the tolerance in each deck
+     - Met: dac_settling, window, convert, overrange and agreement converged at 1e-3, seam at 1e-5, the model's block decks at 1e-4, trim at 3e-5 with Gear steps once the step's offsets were read to 0.00625 LSB. Trapezoidal steps at 3e-5 had moved the trim step by 0.0146 mV against a tenth of its margin of 0.0046 mV (accuracy note and failure log, 25 December 2026, extracted array)
+   * - F lesser
+     - The window bench left out the flow's clock tree and output buffers, about 1 ns at the slow Liberty view
+     - medium
+     - The window bench runs the logic as the flow routed it, with its clock tree, port buffers and each net's wire capacitance, as kit cells on transistors
+     - project row bit_window
+     - Met: MSB switch gate 1.16 to 1.18 ns after the clock edge (0.94 ns with the synthesised gates alone), 16.3 ns before the strobe, residue 0.16 mV at -40 °C and 0.03 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array, routed logic)
+
+The review's other lesser cases stand as open items in the README: the model leaves out DAC settling (held by the transistor rows), the model's comparator noise is the preamp's alone, the trim range at fast is short of 18.6 mV, and signoff's table marks every converter row "on the schematic" although the array is extracted.
+
+The energy budget and the 10-bit plan
+-------------------------------------
+
+Cases of the review's fourth round. Each was fixed in the plan, and none has a bench yet: the energy work answers G1 and G2 and the 10-bit version G3 to G5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - G1
+     - One string for Vcom and both taps puts the input-dependent Vcom kick on refn but not on vx
+     - high
+     - The taps keep a quiet string of their own; Vcom's decoupling is raised as its current falls
+     - energy rows with the SNDR rows; ``make distortion`` at slow
+     - Open: not built. The taps have their own string today (20 and 10 µA)
+   * - G2
+     - A 20 µA preamp cannot hold its noise and pole, and a slow pole is seen by neither the comparator bench nor the bit-window row
+     - high
+     - Preamp at most 26 µA with a pair of about 1.6 times the W/L; the window bench also reads the preamp's output
+     - window bench's preamp-output figure at slow; preamp noise and pole
+     - Open: not built. The preamp is 80 µA today
+   * - G3
+     - The 10-bit trim range would be three times short with the 9-bit's taps
+     - high
+     - Taps about 126 mV apart in the 10-bit version
+     - 10-bit trim bench's step and range
+     - Open: the 10-bit version is not built
+   * - G4
+     - The Vcom kick grows in the 10-bit version
+     - medium
+     - At least 24 pF of Vcom decoupling, switches sized with it, a second-harmonic row at slow
+     - 10-bit second-harmonic bench
+     - Open: the 10-bit version is not built
+   * - G5
+     - The redundancy had no margin for noise and disturbance
+     - medium
+     - MSB step at the first strobe at most 12 LSB, 4 LSB kept for the rest
+     - planted-error bench at ±12 LSB; MSB-step row
+     - Open: the 10-bit version is not built
 
 Found while building the model
 ------------------------------
@@ -182,3 +282,29 @@ Found while building the model
      - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; equal coupling per unit is not reached (failure log, three attempts)
      - rows dnl_high and dnl_low at every corner with ten samples; project row seam_dnl
      - Met: DNL within ±0.364 LSB (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, model with parameters from the extracted array)
+
+Found while cross-checking
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - E2
+     - An input 0.2 V under ground at the 1.98 V supply puts 2.18 V across the sampling PMOS (gate to input, whole hold), the vref switches and two bootstrap devices (while tracking), against the 1.98 V that any device sees in range
+     - medium
+     - Not made: the datasheet limits the input to vdd - 1.98 V to 1.6 V, so it must be clamped outside the macro at the highest supply. A redesign that keeps every 1.8 V gate off vdd against vin is proposed in the failure log
+     - overrange bench (rows overrange_clipping and overrange_recovery); a copy of its deck that saves the input side's nodes
+     - Open. Codes clip to 0 and 511 and the frames after them are right at every corner (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array); overstress seen at fast (failure log)
+   * - E3
+     - ngspice draws each device's mismatch in the order that it expands the netlist, so the model's block decks and the converter's deck get different draws from one seed; a model sample is a sound sample of the kit's mismatch but not the same die as the transistor run of that seed
+     - low
+     - None yet. The model's rows are statistics over samples and stand. A comparison of one sample with the transistors must leave out the common offset, or take the threshold from the converter's own draw
+     - transition bench
+     - Open: at tt sample 1 the model's threshold is 2.17 mV from the converter's, moving four transitions together by +1.1 LSB (transition note)

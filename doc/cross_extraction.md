@@ -6,7 +6,7 @@ Every converter bench simulates the array as Magic extracts it, capacitance only
 
 ## Results
 
-Extracted layout at tt, 25 December 2026, on the working tree of commit 7ba2c86 with the seam deck's tolerance written as `.param reltol`, which the script needs (`make -f Makefile -f design/cross_extract.mk cross-extract`). The seam deck holds the extracted array. The blocks around it (bootstrap, plate decoders, top-plate switch, dividers, trim array, bias, preamp and latch) are on the schematic, and the vx wire outside the array keeps its estimated 40 fF. Capacitances are the extractions' wiring between the named nets, beside the MIM devices. The KLayout-PEX figures to vss include its substrate, 3.88 fF from y and 5.43 fF from vx.
+Extracted layout at tt, 25 December 2026, `make cross-extract` at commit 8ea66b3 (45 s with the venv in place). The first run, on the working tree of commit 7ba2c86, gave the same figures to the last digit shown. The seam deck holds the extracted array. The blocks around it (bootstrap, plate decoders, top-plate switch, dividers, trim array, bias, preamp and latch) are on the schematic, and the vx wire outside the array keeps its estimated 40 fF. Capacitances are the extractions' wiring between the named nets, beside the MIM devices. The KLayout-PEX figures to vss include its substrate, 3.88 fF from y and 5.43 fF from vx.
 
 | Capacitance (fF) | Magic | KLayout-PEX |
 |---|---|---|

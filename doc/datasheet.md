@@ -2,7 +2,7 @@
 
 Gansa is a 9-bit, 2 MS/s single-ended SAR ADC hard macro on SKY130 with production offset trim. The input is sampled on the bottom plates of a split capacitor array, five MSB bits bridged to four LSB bits, with single-reference switching, and a PMOS-input preamp and StrongARM latch take each decision at Vcom. A 6-bit capacitor array on the preamp's reference input trims the offset from static pins. It runs from 1.62 to 1.98 V over -40 to 85 °C, takes a 1.2 V reference and a 26 MHz clock, and converts in 13 clocks. The input spans 0 to 1.2 V, so 1 LSB is 2.34 mV.
 
-Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit ba29075, 25 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
+Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit b1a2326, 25 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
 
 ## Ports
 
@@ -10,7 +10,7 @@ Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vref | input | 1.2 V reference |
-| vin | input | 0 to 1.2 V, single-ended |
+| vin | input | 0 to 1.2 V, single-ended; converted without harm from vdd - 1.98 V to 1.6 V (Inputs outside the range) |
 | clk | input | 26 MHz, 45 to 55 % duty |
 | rst_n | input | reset, asserted asynchronously, released through two flip-flops on clk |
 | trim[5:0] | input | offset trim, sign-magnitude, trim[5] is the sign |
@@ -44,14 +44,14 @@ Min and max are over the corners (tt; slow, ss at 1.62 V and -40 °C with high p
 | Average VDD current while converting, reference charge excluded | at most 300 | 110 | 110 | 110 | uA | 1 | extracted array, other blocks schematic |
 | Average Vref current while converting, reported | printed | 32.02 | 32.02 | 32.02 | uA | 1 | extracted array, other blocks schematic |
 | Self-biased reference within 5% of its final current after the supply ramp | at most 10 | 0.1647 | 0.2183 | 0.2965 | us | 6 | schematic |
-| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.1172 | 0.2812 | 0.5625 | LSB | 18 | extracted array, other blocks schematic |
-| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 52.83 | 54.13 | 54.28 | dB | 30 | model, parameters from the extracted array |
-| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.85 | 54.13 | 54.28 | dB | 10 | model, parameters from the extracted array |
-| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1211 | 0.1591 | 0.3637 | LSB | 30 | model, parameters from the extracted array |
+| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.0938 | 0.2812 | 0.5479 | LSB | 18 | extracted array, other blocks schematic |
+| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 52.8 | 54.14 | 54.3 | dB | 30 | model, parameters from the extracted array |
+| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.85 | 54.14 | 54.3 | dB | 10 | model, parameters from the extracted array |
+| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1213 | 0.1667 | 0.3486 | LSB | 30 | model, parameters from the extracted array |
 | Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.3637 | -0.2274 | -0.1363 | LSB | 30 | model, parameters from the extracted array |
-| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.08 | 0.1865 | 0.3216 | LSB | 30 | model, parameters from the extracted array |
-| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3371 | -0.2272 | -0.1358 | LSB | 30 | model, parameters from the extracted array |
-| Largest INL against the ideal transfer, printed | printed | -3.939 | 0.3257 | 1.818 | LSB | 30 | model, parameters from the extracted array |
+| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.0676 | 0.1846 | 0.3263 | LSB | 30 | model, parameters from the extracted array |
+| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3267 | -0.2163 | -0.1358 | LSB | 30 | model, parameters from the extracted array |
+| Largest INL against the ideal transfer, printed | printed | -3.939 | 0.3257 | 1.803 | LSB | 30 | model, parameters from the extracted array |
 | Model and transistor codes on the same DC inputs | at most 1 | 0 | 0 | 0 | LSB | 3 | model and transistors, extracted array |
 | Self-checking SAR bench around the model, failed conversions | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
 | Unknown outputs after reset, Icarus | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
@@ -59,10 +59,12 @@ Min and max are over the corners (tt; slow, ss at 1.62 V and -40 °C with high p
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.1419 | 0.1419 | 0.1419 | ns | 1 | routed logic, OpenROAD |
 | Routing and antenna violations of the hardened SAR logic | at most 0 | 0 | 0 | 0 |  | 1 | routed logic, OpenROAD |
 | Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -55.17 | -53.58 | -50.2 | mV | 6 | extracted array, other blocks schematic |
-| Residue at vx at the bit-8 strobe, 45 % duty, logic as the kit's cells on transistors | at most 1.17 | 0.06466 | 0.1256 | 0.1865 | mV | 2 | extracted array, other blocks schematic |
-| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.57 | 0.6103 | 0.6378 | mV | 18 | extracted array, other blocks schematic |
+| Residue at vx at the bit-8 strobe, 45 % duty, routed logic as the kit's cells on transistors | at most 1.17 | 0.02855 | 0.09592 | 0.1633 | mV | 2 | extracted array, other blocks schematic |
+| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.5744 | 0.6072 | 0.6363 | mV | 18 | extracted array, other blocks schematic |
 | LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01682 | 0.07296 | 0.1081 | LSB | 3 | extracted array, other blocks schematic |
 | Largest DNL at typical without mismatch, model with the extracted bridge | at most 0.5 | 0.1364 | 0.1364 | 0.1364 | LSB | 1 | model, parameters from the extracted array |
+| DC codes against ideal in the frames after inputs 0.2 V under ground and over the reference, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
+| Codes of inputs 0.2 V under ground and over the reference against 0 and 511, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
 | Comparator decision at 1.17 mV overdrive, fast transistors at 1.62 V | at most 4 | 1.467 | 1.631 | 1.796 | ns | 2 | schematic |
 | MSB step error 12 ns after the step, fast transistors at 1.62 V, extracted array | at most 1.17 | 0.6226 | 0.6318 | 0.641 | mV | 2 | extracted array, other blocks schematic |
 | Self-biased reference within 5% of its final current, fast transistors at 1.62 V | at most 10 | 0.2194 | 0.2249 | 0.2304 | us | 2 | schematic |
@@ -73,15 +75,21 @@ The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C afte
 
 | Corner | Untrimmed offset | Step | Range, 31 steps | Largest offset after trim |
 |---|---|---|---|---|
-| tt | -1.36 to 6.16 mV | 0.600 to 0.617 mV | 18.6 to 19.1 mV | 0.47 LSB |
-| slow | -1.20 to 5.67 mV | 0.612 to 0.638 mV | 19.0 to 19.8 mV | 0.52 LSB |
-| fast | -1.69 to 6.87 mV | 0.570 to 0.597 mV | 17.7 to 18.5 mV | 0.56 LSB |
+| tt | -1.36 to 6.16 mV | 0.598 to 0.613 mV | 18.5 to 19.0 mV | 0.47 LSB |
+| slow | -1.18 to 5.71 mV | 0.618 to 0.636 mV | 19.2 to 19.7 mV | 0.52 LSB |
+| fast | -1.67 to 6.89 mV | 0.574 to 0.589 mV | 17.8 to 18.3 mV | 0.55 LSB |
 
-Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The range at fast falls short of the specification's ±18.6 mV by up to 5 %. It covers every untrimmed offset seen.
+Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The step is read from offsets found to 0.00625 LSB on a front end integrated with Gear steps (accuracy note). The range falls short of the specification's ±18.6 mV by up to 4 % at fast and by up to 0.5 % at tt. It covers every untrimmed offset seen.
 
 ## Supply, reference and figure of merit
 
-At typical the converter draws 110.0 µA from vdd and 32.0 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors). That is 236.5 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.13 dB at typical (median of ten samples, ENOB 8.70), the Walden figure of merit P / (2^ENOB fs) is 284 fJ a conversion step with the reference power and 238 fJ without it.
+At typical the converter draws 110.0 µA from vdd and 32.0 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors). That is 236.5 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.14 dB at typical (median of ten samples, ENOB 8.70), the Walden figure of merit P / (2^ENOB fs) is 284 fJ a conversion step with the reference power and 238 fJ without it.
+
+## Inputs outside the range
+
+An input outside 0 to 1.2 V clips: 0.2 V under ground converts to code 0 and 1.4 V to code 511 at tt, slow and fast, and the frames that follow (code centres 255, 256, 509 and 0) convert without error, as does the frame that is converting when the input falls under ground (rows overrange_clipping and overrange_recovery, whole converter on transistors). While the input is 0.2 V under ground, the converter returns 2.1 to 2.4 µA on average to the input source over the frame. Nearly all of it is the charge that the plates bring from the last code, in a peak of 1.5 to 2.0 mA through the bench's 100 Ω as tracking starts. It draws 0.06 to 0.14 µA more from ground than a frame at code 0, with a peak of 0.23 to 0.31 mA when the plates are pulled up from under ground as the conversion starts. Once every gate has settled the difference is under 0.01 µA, so the forward-biased junctions on vin inject no current worth counting into the substrate. The over-range frames kick Vcom to about 0.51 and 0.70 V, against about ±40 mV in range (a copy of the overrange deck that saves vcom), and the codes after them are still right.
+
+The input range that the converter survives is vdd - 1.98 V to 1.6 V. Under ground, the sampling PMOS (for the whole conversion) and the vref switches and two bootstrap devices (while tracking) each have one terminal on vin and the other driven to vdd, so they see vdd - vin: 2.18 V at -0.2 V and the 1.98 V supply, more than the 1.98 V that any device sees in range (a copy of the overrange deck at fast that saves the input side's nodes, commit 7ba2c86 with the bench added). At the highest supply the input must therefore be clamped at ground outside the macro, and at 1.8 V it may go to -0.18 V. Below -0.3 V the n+ junctions on vin leave the kit's model range. Over the reference, no gate or channel holds more than 1.98 V up to 1.6 V (the bootstrap's discharge device holds 1.88 V), and the plate switches' drains are forward biased into their vref well by the input's excess over vref, by the kit's model about 0.3 nA at 1.4 V and 35 nA at 1.6 V at ff and 85 °C (an operating point of the device alone). The limits used are those of the SkyWater SKY130 PDK documentation (Device Details): 1.95 V across the 1.8 V devices, which the specification's 1.98 V supply already reaches, and 5 V across a MIM.
 
 ## Noise
 
@@ -93,7 +101,7 @@ ngspice devices are silent in a transient, so the noise in the model is an estim
 
 ![Model DNL and INL, tt sample 1](model_linearity.png)
 
-The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 53.98 dB, DNL -0.21 to 0.15 LSB, INL -0.20 to 0.19 LSB).
+The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 53.98 dB, DNL -0.21 to 0.15 LSB, INL -0.21 to 0.19 LSB).
 
 The model takes its parameters from block runs at the same corner and sample. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, the sampled weight, the tracking lag and the capacitance of vx and refn, and a deck of the preamp and latch alone gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of one unit varies by 0.17 % (one sigma over ten samples), the lag is 0.41 to 0.44 ns (0.96 to 1.29 ns at slow) and the decision takes 0.75 to 0.93 ns at 1.17 mV. With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
 
