@@ -10,24 +10,33 @@ import model_blocks as blocks
 # next carry, and full scale.
 CODES = [0, 255, 256, 15, 16, 31, 32, 511]
 WARMUP = 1  # the first valid frame takes its input during reset
-RELEASE = 20.75 * blocks.PERIOD
-FIRST = RELEASE + 22 * blocks.PERIOD  # a quarter period into clock 7 of the first valid frame
 EDGE = 0.3e-9
+RATE = 26e6
 
 
 def level(code):
     return (code + 0.5) * blocks.LSB
 
 
-def converter_deck(path, includes, fragment, levels):
-    """The converter on transistors, vin held at each level for one frame."""
+def converter_deck(path, includes, fragment, levels, rate=RATE, probes=(), measures=()):
+    """The converter on transistors, vin held at each level for one frame.
+
+    Reset is released a quarter period after a rising edge, and each level changes a
+    quarter period into clock 7 of the frame before its own, so every time scales with
+    the clock. probes are nodes saved beside the codes, and measures are control lines
+    placed after the codes are printed."""
+    period = 1 / rate
+    frame = 13 * period
+    first = (20.75 + 22) * period
     points = [(0.0, levels[0])]
     for index, value in enumerate(levels[1:], start=1):
-        change = FIRST + (index - 1) * blocks.FRAME
+        change = first + (index - 1) * frame
         points += [(change, levels[index - 1]), (change + EDGE, value)]
-    stop = FIRST + (len(levels) - 1) * blocks.FRAME + 1.2 * blocks.FRAME
+    stop = first + (len(levels) - 1) * frame + 1.2 * frame
     pwl = " ".join(f"{time:.6e} {value:.9g}" for time, value in points)
     bits = " ".join(f"code{bit}" for bit in range(8, -1, -1))
+    if rate != RATE:
+        fragment = fragment.replace(".param period = {1/26e6}", f".param period = {{1/{rate:g}}}")
 
     with open(path, "w") as deck:
         deck.write("* Gansa agreement: DC inputs through the converter on transistors\n")
@@ -38,17 +47,18 @@ def converter_deck(path, includes, fragment, levels):
         deck.write(blocks.tolerance_override())
         deck.write(".ic v(xdut.xanalog.y)=0.9\n")
         deck.write(".control\nset num_threads=1\n")
-        deck.write(f"save vdd valid {bits}\n")
+        deck.write(f"save vdd valid {bits} {' '.join(probes)}\n".replace(" \n", "\n"))
         deck.write(f"tran 0.1n {stop:.6e}\n")
         deck.write("let half = v(vdd)[0]/2\n")
-        for frame in range(1, len(levels) + 1):
-            deck.write(f"meas tran valid_at when v(valid)=$&half rise={frame}\n")
+        for frame_number in range(1, len(levels) + 1):
+            deck.write(f"meas tran valid_at when v(valid)=$&half rise={frame_number}\n")
             deck.write("let at = valid_at + 19n\n")
             for bit in range(8, -1, -1):
                 deck.write(f"meas tran bit{bit} find v(code{bit}) at=$&at\n")
             weighted = " + ".join(f"{1 << bit}*(bit{bit} gt half)" for bit in range(8, -1, -1))
             deck.write(f"let code = {weighted}\n")
-            deck.write(f"echo \"transistor_code_{frame} = $&code\"\n")
+            deck.write(f"echo \"transistor_code_{frame_number} = $&code\"\n")
+        deck.writelines(f"{line}\n" for line in measures)
         deck.write(".endc\n.end\n")
 
 

@@ -10,3 +10,15 @@ TRANSITIONS_BUILD := build/transitions/run
 transitions: logic layout
 	signoff sim $(TRANSITIONS_CONFIG) transitions -j 2 --out $(TRANSITIONS_BUILD)
 	@echo "$(TRANSITIONS_BUILD)/spec: table.md, values.csv and a run folder a corner and sample"
+
+# FRONT END MEMORY
+
+MEMORY_BUILD := build/memory
+
+.PHONY: memory
+
+# Seven converter transients a corner, four side by side: about 15 minutes of wall time on
+# eight cores at slow and fast.
+memory: logic layout
+	signoff sim $(TRANSITIONS_CONFIG) memory --corner slow,fast -j 2 --out $(MEMORY_BUILD)
+	@echo "$(MEMORY_BUILD)/spec: table.md, values.csv and a run folder a corner"
