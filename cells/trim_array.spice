@@ -34,7 +34,7 @@ XMPN0 steppedb0 signb at_t1_0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244
 XMNN0 steppedb0 sign at_t1_0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO0 at_t2_0 at_t1_0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO0 at_t2_0 at_t1_0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tap switches, minimum transmission gates: 3 kohm on at most 148 fF
+* tap switches, minimum transmission gates: 22 kohm at slow, 0.2 and 0.4 ns on 9 and 19 fF
 XMT1N0 t1 at_t1_0 plate0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1P0 t1 at_t2_0 plate0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT2N0 t2 at_t2_0 plate0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -55,7 +55,7 @@ XMPN1 steppedb1 signb at_t1_1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244
 XMNN1 steppedb1 sign at_t1_1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO1 at_t2_1 at_t1_1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO1 at_t2_1 at_t1_1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tap switches, minimum transmission gates: 3 kohm on at most 148 fF
+* tap switches, minimum transmission gates: 22 kohm at slow, 0.2 and 0.4 ns on 9 and 19 fF
 XMT1N1 t1 at_t1_1 plate1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT1P1 t1 at_t2_1 plate1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMT2N1 t2 at_t2_1 plate1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -77,11 +77,11 @@ XMPN2 steppedb2 signb at_t1_2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244
 XMNN2 steppedb2 sign at_t1_2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO2 at_t2_2 at_t1_2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO2 at_t2_2 at_t1_2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tap switches, minimum transmission gates: 3 kohm on at most 148 fF
-XMT1N2 t1 at_t1_2 plate2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1P2 t1 at_t2_2 plate2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2N2 t2 at_t2_2 plate2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2P2 t2 at_t1_2 plate2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tap switches at 0.21 um a unit, so the plate settles in 0.4 ns at slow as the smaller ones do
+XMT1N2 t1 at_t1_2 plate2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT1P2 t1 at_t2_2 plate2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT2N2 t2 at_t2_2 plate2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT2P2 t2 at_t1_2 plate2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XC2_1 refn plate2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC2_2 refn plate2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC2_3 refn plate2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
@@ -101,11 +101,11 @@ XMPN3 steppedb3 signb at_t1_3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244
 XMNN3 steppedb3 sign at_t1_3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO3 at_t2_3 at_t1_3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO3 at_t2_3 at_t1_3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tap switches, minimum transmission gates: 3 kohm on at most 148 fF
-XMT1N3 t1 at_t1_3 plate3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1P3 t1 at_t2_3 plate3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2N3 t2 at_t2_3 plate3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2P3 t2 at_t1_3 plate3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tap switches at 0.21 um a unit, so the plate settles in 0.4 ns at slow as the smaller ones do
+XMT1N3 t1 at_t1_3 plate3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMT1P3 t1 at_t2_3 plate3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMT2N3 t2 at_t2_3 plate3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMT2P3 t2 at_t1_3 plate3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XC3_1 refn plate3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC3_2 refn plate3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC3_3 refn plate3 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
@@ -129,11 +129,11 @@ XMPN4 steppedb4 signb at_t1_4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244
 XMNN4 steppedb4 sign at_t1_4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPO4 at_t2_4 at_t1_4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNO4 at_t2_4 at_t1_4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* tap switches, minimum transmission gates: 3 kohm on at most 148 fF
-XMT1N4 t1 at_t1_4 plate4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT1P4 t1 at_t2_4 plate4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2N4 t2 at_t2_4 plate4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMT2P4 t2 at_t1_4 plate4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tap switches at 0.21 um a unit, so the plate settles in 0.4 ns at slow as the smaller ones do
+XMT1N4 t1 at_t1_4 plate4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMT1P4 t1 at_t2_4 plate4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMT2N4 t2 at_t2_4 plate4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMT2P4 t2 at_t1_4 plate4 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XC4_1 refn plate4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC4_2 refn plate4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 XC4_3 refn plate4 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1

@@ -160,3 +160,9 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: with a 0.5 ns maximum step in the convert, overrange and agreement decks, CI read code 509 as 508 in the convert and overrange benches and codes 255 and 31 as 254 and 30 in the agreement bench, at tt only (clean-clone CI at commit 3a7de78, extracted array). Every row still passed, but model_agreement stood at its limit of 1 LSB. The accuracy check had run these benches at fast, where reltol 1e-3 and 1e-4 gave the same right codes with that step.
 - Cause: the step had been limited to the print step (0.1 ns) only because no maximum step was given. At 0.5 ns, with reltol 1e-3, the held sample at tt was off by over half an LSB. The convergence check divides reltol alone, so it cannot see an error that the maximum step makes, and it ran at one corner.
 - Fix: the code benches keep the print step, with which every code was right at every corner in the clean-clone CI run before (commit c68f5e9). The window bench keeps 0.5 ns, because its residue is the difference of two readings in one frame and moved by 0.02 mV against the print step.
+
+## refn still settling at the first strobe at slow
+
+- Seen: the memory bench at slow converted the major carry (256 LSB) after frames at codes 256, 0 and 511. Against the frame at 256, the first strobe's preamp output moved the transition by -0.094 LSB after code 0 and +0.090 LSB after 511, and by -0.051 and +0.054 LSB with the clock halved to 13 MHz. At the first strobe vx - refn was still 0.16 mV from its value at the half clock's strobe (vx -0.082 mV, refn +0.078 mV). In the diagnostic copies, Vcom or refn from an ideal source took the shift to 0.002 LSB, while taps held still, the bootstrap capacitor reset in hold and y held in tracking each left it (`make memory` at commit 05f265b, extracted array). At fast the shifts were ±0.010 LSB.
+- Cause: the trim array's plates sit behind minimum transmission gates, 22 kΩ at slow with the taps near mid-rail, and the 16-unit plate is 148 fF. When START falls, the plates going to ground lead the MSB plate's slower PMOS switch, vx dips by 320 mV for a few ns, and the preamp's common source pulls refn down by 21 mV. refn pushes the trim plates off their taps, and they return through their switches over tens of ns: in a probe of the trim front end at slow the plates of bits 4 and 3 were still moving by 1.3 and 1.2 mV between 10 and 17 ns after START fell, and refn with them. While tracking, the same plates lag refn as it follows Vcom back from the previous frame's kick, so what they still owe at the sampling instant follows the previous frame. Holding the taps still does not help, because the taps are stiff behind their 5 pF; the resistance is in the switches.
+- Fix: the tap switches are sized with their plates, 0.21 µm a unit and never under minimum (0.84, 1.68 and 3.36 µm for bits 2, 3 and 4), so that every plate returns in about 0.4 ns at slow. The same bench then gave +0.023 and -0.023 LSB at slow and +0.017 and -0.015 LSB at fast, which only Vcom from an ideal source removes, and vx - refn at the first strobe was within 0.003 mV of its half-clock value (`make memory`, extracted array). The dip itself remains. What is left is the sampled injection following the Vcom kick, a property of the sampler, which the model now carries as a term in the previous frame's level.
