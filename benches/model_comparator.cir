@@ -9,10 +9,12 @@
 .param tper = {1/26e6}
 
 * COMPARATOR
+* The first four blocks of gansa_analog in its order, so that a seed draws the
+* converter's own die.
+Xcclock vdd 0 cmp_clk cmp_clk_latch cmp_clk_logic clock_buffer
 Xcbias vdd 0 cmp_vbp bias
 Xcpre vdd 0 cmp_inp cmp_inn cmp_vbp cmp_outp cmp_outn preamp
 Xclatch vdd 0 cmp_outp cmp_outn cmp_clk_latch cmp_q cmp_qb latch
-Xcclock vdd 0 cmp_clk cmp_clk_latch cmp_clk_logic clock_buffer
 Ccq cmp_q 0 5f
 Ccqb cmp_qb 0 5f
 Cclogic cmp_clk_logic 0 100f

@@ -8,19 +8,22 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 10
 Rin vin_source vin 100
 
-* ARRAY WITH ITS SWITCHES, REFERENCES, TRIM AT ZERO
+* BLOCKS IN THE CONVERTER'S ORDER
+* ngspice draws each device's mismatch as it expands the deck, so the blocks come first and
+* in the order of gansa_analog: a seed is then the converter's own die. The clock input is
+* held high, which holds the latch in reset: a strobing latch would kick vx through the
+* preamp at every falling edge. The trim is at zero.
+Xclock vdd 0 vdd clk_latch clk_logic clock_buffer
+Xbias vdd 0 vbp bias
+Xpre vdd 0 vx refn vbp outp outn preamp
+Xlatch vdd 0 outp outn clk_latch above decision latch
 Xboot vdd 0 vin start boot bootstrap
 Xdac vdd 0 vin vref start stop b8 b7 b6 b5 b4 b3 b2 b1 b0 boot track vx y dac
 Xtop vdd 0 sample vcom vx refn track sample_switch
 Xvcom vref 0 vcom vcom_divider
 Xtaps vref 0 t1 t2 trim_divider
 Xtrim vdd 0 t1 t2 trim_step 0 0 0 0 0 0 refn trim_array
-
-* LOAD: THE PREAMP, ITS LATCH HELD IN RESET
-* A strobing latch would kick vx through the preamp at every falling edge.
-Xbias vdd 0 vbp bias
-Xpre vdd 0 vx refn vbp outp outn preamp
-Xlatch vdd 0 outp outn vdd above decision latch
+Clogic clk_logic 0 100f
 Cabove above 0 5f
 Cdecision decision 0 5f
 

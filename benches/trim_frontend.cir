@@ -34,18 +34,19 @@ Vt1 trim1 0 {trim1*vdd}
 Vt0 trim0 0 {trim0*vdd}
 
 * FRONT END
+* In the order of gansa_analog, so that a seed draws the converter's own die.
 Xclock vdd 0 clk clk_latch clk_logic clock_buffer
-Clogic clk_logic 0 100f
 Xbias vdd 0 vbp bias
+* decision (the latch's qb) is high when vin is above the threshold.
+Xpre vdd 0 vx refn vbp outp outn preamp
+Xlatch vdd 0 outp outn clk_latch above decision latch
 Xboot vdd 0 vin start boot bootstrap
 Xdac vdd 0 vin vref start stop b8 0 0 0 0 0 0 0 0 boot track vx y dac
 Xtop vdd 0 sample vcom vx refn track sample_switch
 Xvcom vref 0 vcom vcom_divider
 Xtaps vref 0 t1 t2 trim_divider
 Xtrim vdd 0 t1 t2 trim_step trim5 trim4 trim3 trim2 trim1 trim0 refn trim_array
-Xpre vdd 0 vx refn vbp outp outn preamp
-* decision (the latch's qb) is high when vin is above the threshold.
-Xlatch vdd 0 outp outn clk_latch above decision latch
+Clogic clk_logic 0 100f
 Cabove above 0 5f
 Cdecision decision 0 5f
 
