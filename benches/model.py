@@ -36,6 +36,7 @@ PARAMETERS = [
     "weight_8", "weight_7", "weight_6", "weight_5", "weight_4", "weight_extra",
     "weight_3", "weight_2", "weight_1", "weight_0",
     "sampling_noise_v", "comparator_threshold_v", "comparator_noise_v",
+    "injection_v", "injection_per_level", "injection_per_previous",
     "comparator_delay_s", "comparator_overdrive_v", "comparator_tau_s", "decision_window_s",
     "lag_s", "lag_per_level_s_per_v", "lag_per_previous_s_per_v",
 ]
@@ -75,10 +76,9 @@ def measure_blocks(folder, root):
     values = blocks.run(deck, os.path.join(folder, "model_comparator.log"), 900)
     parameters.update(blocks.comparator_figures(values))
 
-    # The held difference of vx and refn after sampling adds to the comparator's own
-    # threshold, which the model takes against vx alone.
-    parameters["comparator_threshold_v"] = (parameters["block_threshold_v"]
-                                            - parameters["injection_v"])
+    # The comparator's own threshold, against vx - refn. The model adds the injection,
+    # which moves refn, frame by frame.
+    parameters["comparator_threshold_v"] = parameters["block_threshold_v"]
     parameters["decision_window_s"] = DECISION_WINDOW
 
     (bridge_w, bridge_l), cxy, cpy = seam.capacitances(seam.cdac_lines(netlist))

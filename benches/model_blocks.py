@@ -269,17 +269,32 @@ def frontend_figures(values, frames, pairs, temperature):
     result["sampled_fit_residual_v"] = max(abs(constant + slope * row[1] - target)
                                            for row, target in zip(rows, targets))
 
+    # CHARGE INJECTION
+    # A flat frame's held difference is the injection of the top-plate switches alone. It
+    # follows the sampled level and, through the kick that the previous frame's plates leave
+    # on Vcom, the previous level, so it is fitted to both.
+    rows, targets = [], []
+    for frame in flat:
+        rows.append([1.0, frame["level"] - VCOM, frame["previous"] - VCOM])
+        targets.append(difference(f"held_{frame['index']}"))
+    injection = solve(rows, targets)
+    result["injection_v"], result["injection_per_level"], result["injection_per_previous"] = injection
+    result["injection_spread_v"] = max(targets) - min(targets)
+    result["injection_fit_residual_v"] = max(
+        abs(sum(a * b for a, b in zip(row, injection)) - target)
+        for row, target in zip(rows, targets))
+
+    def injected(frame):
+        return sum(a * b for a, b in zip(injection, [1.0, frame["level"] - VCOM,
+                                                     frame["previous"] - VCOM]))
+
     # TRACKING LAG
-    # A flat frame's held difference is the charge injection alone; a ramp adds W S lag.
-    references = [difference(f"held_{frame['index']}") for frame in flat]
-    injection = sum(references) / len(references)
-    result["injection_v"] = injection
-    result["injection_spread_v"] = max(references) - min(references)
+    # A ramp adds W S lag to the held difference.
     rows, targets = [], []
     for frame in frames[FIRST_RECORDED:]:
         if not frame["slope"]:
             continue
-        held = difference(f"held_{frame['index']}") - injection
+        held = difference(f"held_{frame['index']}") - injected(frame)
         lag = held / (sampled * frame["slope"]) - RAMP_ON
         rows.append([1.0, frame["level"] - VCOM, frame["previous"] - VCOM])
         targets.append(lag)

@@ -3,13 +3,18 @@
 TRANSITIONS_CONFIG := design/transitions.toml
 TRANSITIONS_BUILD := build/transitions/run
 
-.PHONY: transitions
+.PHONY: transitions same-die
 
 # Each row runs at its own corner: typical with two mismatch samples, the fewest that
 # signoff takes, and slow without mismatch. About 16 core-minutes a run at typical.
 transitions: logic layout
 	signoff sim $(TRANSITIONS_CONFIG) transitions -j 2 --out $(TRANSITIONS_BUILD)
 	@echo "$(TRANSITIONS_BUILD)/spec: table.md, values.csv and a run folder a corner and sample"
+
+# The trim search's untrimmed offset against the model's threshold at tt, two samples.
+same-die: logic layout
+	signoff sim $(TRANSITIONS_CONFIG) same_die -j 2 --out build/transitions/same_die
+	@echo "build/transitions/same_die/spec: table.md, values.csv and a run folder a sample"
 
 # FRONT END MEMORY
 

@@ -19,12 +19,13 @@ module gansa_frontend (
   localparam int  EXTRA  = 5;      // plates 0 to EXTRA sample vin
 
   // PARAMETER NAMES
-  localparam int NAMES = 23;
+  localparam int NAMES = 26;
   string parameter_names [NAMES] = '{
     "vref", "vcom",
     "weight_8", "weight_7", "weight_6", "weight_5", "weight_4", "weight_extra",
     "weight_3", "weight_2", "weight_1", "weight_0",
     "sampling_noise_v", "comparator_threshold_v", "comparator_noise_v",
+    "injection_v", "injection_per_level", "injection_per_previous",
     "comparator_delay_s", "comparator_overdrive_v", "comparator_tau_s", "decision_window_s",
     "lag_s", "lag_per_level_s_per_v", "lag_per_previous_s_per_v", "seed"
   };
@@ -38,6 +39,9 @@ module gansa_frontend (
   real sampling_noise_v;
   real comparator_threshold_v;
   real comparator_noise_v;
+  real injection_v;             // vx - refn once sampled, at Vcom after a frame at Vcom
+  real injection_per_level;     // V/V of the sampled level
+  real injection_per_previous;  // V/V of the previous frame's level
   real comparator_delay_s;
   real comparator_overdrive_v;
   real comparator_tau_s;
@@ -56,7 +60,7 @@ module gansa_frontend (
   real v_previous;
   real n_s;                   // sampling noise of this frame
   real vx;                    // top plate at the last strobe
-  real refn;                  // vcom, as the trim is not modelled
+  real refn;                  // vcom less this frame's injection; the trim is not modelled
   int  noise_state;
   int  late_decisions = 0;    // conversion strobes that missed the window
 
@@ -140,6 +144,9 @@ module gansa_frontend (
     sampling_noise_v         = named("sampling_noise_v");
     comparator_threshold_v   = named("comparator_threshold_v");
     comparator_noise_v       = named("comparator_noise_v");
+    injection_v              = named("injection_v");
+    injection_per_level      = named("injection_per_level");
+    injection_per_previous   = named("injection_per_previous");
     comparator_delay_s       = named("comparator_delay_s");
     comparator_overdrive_v   = named("comparator_overdrive_v");
     comparator_tau_s         = named("comparator_tau_s");
@@ -228,6 +235,8 @@ module gansa_frontend (
     lag = lag_s + lag_per_level_s_per_v * (v_s - vcom)
                 + lag_per_previous_s_per_v * (v_previous - vcom);
     v_held = v_s - lag * vin_slope;
+    refn = vcom - injection_v - injection_per_level * (v_held - vcom)
+                - injection_per_previous * (v_previous - vcom);
     v_previous = v_held;
     for (int plate = 0; plate < PLATES; plate++)
       held[plate] = plate_voltage(plate, v_held);
