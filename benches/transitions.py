@@ -3,18 +3,22 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import agreement
 import model
 import model_blocks as blocks
 
-TRANSITIONS = [15, 31, 255, 383]  # the code below each transition
+# The code below each transition: the seam, the next carry, the major carry with its two
+# neighbours, and a carry in the MSB section.
+TRANSITIONS = [15, 31, 254, 255, 256, 383]
 RESOLUTION = 0.05          # LSB, widest bracket left on the transistors
 MODEL_RESOLUTION = 0.005   # LSB, on the model
-BRACKET = 0.8              # LSB either side of the model's level, on the transistors
+BRACKET = 0.4              # LSB either side of the model's level, on the transistors
 MODEL_BRACKET = 8.0        # LSB either side of the ideal level, on the model
-RUNS = 16                  # transistor transients at most
+RUNS = 12                  # transistor steps at most
 MODEL_RUNS = 24
+JOBS = int(os.environ.get("GANSA_BENCH_JOBS") or 4)  # ngspice runs side by side, one thread each
 
 # Chosen by a convergence check at tt. A reltol given by --at follows it in the deck.
 RELTOL = 1e-4
@@ -22,16 +26,26 @@ ACCURACY = (f"\n* TRANSITION BENCH ACCURACY\n.param reltol = {RELTOL:g}\n"
             ".options reltol={reltol}\n")
 
 
+def previous_levels(code):
+    """Each transition is converted after a frame at its own level (the centre of the code
+    below it) and after a frame at the far end of the range."""
+    level = code + 1
+    far = 0.5 if level >= 256 else 511.5
+    return {"own": code + 0.5, "far": far}
+
+
 class Search:
-    """Bisection of one transition's input level, in LSB.
+    """Bisection of one transition's input level, in LSB, each trial after a frame at
+    `previous`.
 
     An end of the first bracket is only assumed; if the search closes on an end that no
     conversion has seen, that end is converted, and the bracket moves on past it when the
     code there is on the wrong side.
     """
 
-    def __init__(self, code, centre, half_width):
+    def __init__(self, code, previous, centre, half_width):
         self.code = code
+        self.previous = previous
         self.width = 2 * half_width
         self.low, self.high = centre - half_width, centre + half_width
         self.low_seen = self.high_seen = False
@@ -61,25 +75,35 @@ class Search:
 
 
 def bisect(convert, searches, resolution, runs):
-    """Every transition's trial converted in one run a step, in a fixed order of frames."""
+    """Every open search's trial converted in one step, each after its previous frame."""
     for run in range(runs + 1):
         trials = [search.trial(resolution) for search in searches]
         if all(trial is None for trial in trials):
             return run
         if run == runs:
             break
-        levels = [search.level if trial is None else trial
-                  for search, trial in zip(searches, trials)]
-        codes = convert(run, levels)
-        for search, trial, code in zip(searches, trials, codes):
-            if trial is not None:
-                search.record(trial, code)
+        active = [(search, trial) for search, trial in zip(searches, trials) if trial is not None]
+        codes = convert(run, [(search.previous, trial) for search, trial in active])
+        for (search, trial), code in zip(active, codes):
+            search.record(trial, code)
     raise blocks.BlockError(f"the search took more than {runs} conversion runs")
 
 
-def frames(levels):
-    """The first valid frame takes its input during reset, so it repeats the first level."""
-    return [levels[0] * blocks.LSB] + [level * blocks.LSB for level in levels]
+def frames(pairs):
+    """Volts of each frame: the first valid frame takes its input during reset, so it
+    repeats the first level; then each pair's previous frame and its trial."""
+    levels = [pairs[0][0]] + [level for pair in pairs for level in pair]
+    return [level * blocks.LSB for level in levels]
+
+
+def trial_codes(codes):
+    """The trial's code of each pair, from the codes of the frames after the first."""
+    return codes[1::2]
+
+
+def dnl(levels):
+    """DNL of codes 255 and 256 from the transitions either side of each, own-level frames."""
+    return {255: levels[255] - levels[254] - 1, 256: levels[256] - levels[255] - 1}
 
 
 def main():
@@ -99,35 +123,52 @@ def main():
                                         name="noise_free.params")
         print(f"model blocks took {time.monotonic() - started:.1f} s", file=sys.stderr)
 
-        def convert_model(run, levels):
-            return model.convert_levels(folder, root, params, frames(levels))[1:]
+        def convert_model(run, pairs):
+            return trial_codes(model.convert_levels(folder, root, params, frames(pairs))[1:])
 
-        modelled = [Search(code, code + 1, MODEL_BRACKET) for code in TRANSITIONS]
+        modelled = [Search(code, previous, code + 1, MODEL_BRACKET)
+                    for code in TRANSITIONS for previous in previous_levels(code).values()]
         model_runs = bisect(convert_model, modelled, MODEL_RESOLUTION, MODEL_RUNS)
 
         # TRANSISTORS
+        # The pairs of a step are shared among a few transients side by side.
         includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
                                         ("gansa.spice", "gansa_analog.spice", "dac.spice")]
         includes.append(agreement.logic_cell(root, folder))
         with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
             text = fragment.read() + ACCURACY
 
-        def convert_transistors(run, levels):
+        def transient(job):
+            run, part, pairs = job
             begun = time.monotonic()
-            deck = os.path.join(folder, f"transitions_{run}.cir")
-            agreement.converter_deck(deck, includes, text, frames(levels))
-            values = blocks.run(deck, os.path.join(folder, f"transitions_{run}.log"), 2400)
+            name = f"transitions_{run}_{part}"
+            deck = os.path.join(folder, f"{name}.cir")
+            levels = frames(pairs)
+            agreement.converter_deck(deck, includes, text, levels)
+            values = blocks.run(deck, os.path.join(folder, f"{name}.log"), 3600)
             codes = []
-            for frame in range(2, len(levels) + 2):
-                name = f"transistor_code_{frame}"
-                if name not in values:
-                    raise blocks.BlockError(f"ngspice printed no {name} in run {run}")
-                codes.append(int(round(values[name])))
-            trials = ", ".join(f"{level:.4f} -> {code}" for level, code in zip(levels, codes))
-            print(f"run {run}: {trials} ({time.monotonic() - begun:.1f} s)", file=sys.stderr)
+            for frame in range(2, len(levels) + 1):
+                key = f"transistor_code_{frame}"
+                if key not in values:
+                    raise blocks.BlockError(f"ngspice printed no {key} in {name}")
+                codes.append(int(round(values[key])))
+            trials = ", ".join(f"{trial:.4f} after {previous:g} -> {code}" for (previous, trial), code
+                               in zip(pairs, trial_codes(codes)))
+            print(f"{name}: {trials} ({time.monotonic() - begun:.1f} s)", file=sys.stderr)
+            return trial_codes(codes)
+
+        def convert_transistors(run, pairs):
+            parts = min(JOBS, len(pairs))
+            jobs = [(run, part, pairs[part::parts]) for part in range(parts)]
+            with ThreadPoolExecutor(parts) as pool:
+                results = list(pool.map(transient, jobs))
+            codes = [None] * len(pairs)
+            for part, part_codes in enumerate(results):
+                codes[part::parts] = part_codes
             return codes
 
-        measured = [Search(search.code, search.level, BRACKET) for search in modelled]
+        measured = [Search(search.code, search.previous, search.level, BRACKET)
+                    for search in modelled]
         runs = bisect(convert_transistors, measured, resolution, RUNS)
     except (blocks.BlockError, model.ModelError, OSError, ValueError, KeyError,
             subprocess.TimeoutExpired) as error:
@@ -136,14 +177,24 @@ def main():
 
     # FIGURES
     differences = []
+    own = {"transistor": {}, "model": {}}
     for transistor, modelled_level in zip(measured, modelled):
-        name = f"{transistor.code}_{transistor.code + 1}"
+        after = "own" if transistor.previous == previous_levels(transistor.code)["own"] else "far"
+        name = f"{transistor.code}_{transistor.code + 1}_after_{after}"
         difference = transistor.level - modelled_level.level
         differences.append(difference)
         print(f"transistor_{name}_lsb = {transistor.level:.4f}")
         print(f"model_{name}_lsb = {modelled_level.level:.4f}")
         print(f"difference_{name}_lsb = {difference:.4f}")
+        if after == "own":
+            own["transistor"][transistor.code] = transistor.level
+            own["model"][modelled_level.code] = modelled_level.level
     print(f"largest_difference_lsb = {max(abs(value) for value in differences):.4f}")
+    for source, levels in own.items():
+        codes = dnl(levels)
+        for code, value in codes.items():
+            print(f"{source}_dnl_{code}_lsb = {value:.4f}")
+        print(f"{source}_dnl_worst_lsb = {max(codes.values(), key=abs):.4f}")
     print(f"resolution_lsb = {max(search.high - search.low for search in measured):.4f}")
     print(f"transistor_runs = {runs}")
     print(f"model_runs = {model_runs}")

@@ -5,8 +5,9 @@ TRANSITIONS_BUILD := build/transitions/run
 
 .PHONY: transitions same-die
 
-# Each row runs at its own corner: typical with two mismatch samples, the fewest that
-# signoff takes, and slow without mismatch. About 16 core-minutes a run at typical.
+# Each row runs at its own corners and samples: tt, slow and fast without mismatch, tt and
+# slow with two samples each, the fewest that signoff takes. Each run shares its
+# transients among four ngspice processes.
 transitions: logic layout
 	signoff sim $(TRANSITIONS_CONFIG) transitions -j 2 --out $(TRANSITIONS_BUILD)
 	@echo "$(TRANSITIONS_BUILD)/spec: table.md, values.csv and a run folder a corner and sample"
