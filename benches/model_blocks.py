@@ -18,12 +18,12 @@ STEPPED = ("8", "7", "6", "5", "4", "3", "2", "1", "0")  # the extra unit has no
 
 # FRONT END SCHEDULE
 # Each frame: level (V at the sampling instant), slope (V/s while tracking), and the code
-# pairs whose difference is read on vx once START has fallen. vx floats there on
+# pairs whose difference is read on vx - refn once START has fallen. vx floats there on
 # nonlinear gate and junction capacitance, so every pair keeps vx within 75 mV of Vcom,
 # as a conversion does near its decisions: the MSB alone stepped from Vcom read 3.6 %
 # light. The carries of bits 8, 7 and 6 and single steps of bits 5 to 0 give the nine
-# weights. Flat frames at four levels give the sampled weight and the reference for the
-# lag frames, whose previous sample and level are spread so that both lag terms are seen.
+# weights. Flat frames at four levels, after frames at others, give the sampled weight and
+# the injection, and ramps whose previous sample and level are spread give both lag terms.
 SLOPE = 3e6          # V/s: a -1 dBFS sine near Nyquist has 3.3 V/us at Vcom
 RAMP_ON = 2e-9       # the ramp runs on this long past the sample edge
 HELD_READ = 25e-9    # after the sample edge, before START falls
@@ -241,11 +241,13 @@ def frontend_figures(values, frames, pairs, temperature):
     result = {"vref": vref, "vcom": values["vcom_mean"]}
 
     # PLATE WEIGHTS
-    # Each pair, there and back, gives sum(w (b_other - b_first)) = dvx / vref.
+    # Each pair, there and back, gives sum(w (b_other - b_first)) = d(vx - refn) / vref.
+    # They are read on vx - refn, the comparator's input, because refn follows vx by about
+    # 7 % through the preamp's input pair.
     rows, targets = [], []
     for index, (first, other) in enumerate(pairs):
-        there = node(f"after_{index}_{other}")[0] - node(f"before_{index}_{other}")[0]
-        back = node(f"after_{index}_{first}")[0] - node(f"before_{index}_{first}")[0]
+        there = difference(f"after_{index}_{other}") - difference(f"before_{index}_{other}")
+        back = difference(f"after_{index}_{first}") - difference(f"before_{index}_{first}")
         change = [bits_of(other)[plate] - bits_of(first)[plate] for plate in STEPPED]
         rows.append(change)
         targets.append((there - back) / 2 / vref)
