@@ -226,6 +226,18 @@ def solve(rows, values):
     return [vector[i] / matrix[i][i] for i in range(size)]
 
 
+def fit_injection(frames, held):
+    """Held difference = c0 + c1 (level - Vcom) + c2 (previous - Vcom), by least squares.
+    Returns (c0, c1, c2) and the largest residual."""
+    if len(frames) != len(held) or len(frames) < 3:
+        raise BlockError(f"{len(held)} held differences for {len(frames)} frames, three at least")
+    rows = [[1.0, frame["level"] - VCOM, frame["previous"] - VCOM] for frame in frames]
+    coefficients = solve(rows, held)
+    residual = max(abs(sum(a * b for a, b in zip(row, coefficients)) - value)
+                   for row, value in zip(rows, held))
+    return coefficients, residual
+
+
 def frontend_figures(values, frames, pairs, temperature):
     def node(name):
         try:
@@ -275,16 +287,11 @@ def frontend_figures(values, frames, pairs, temperature):
     # A flat frame's held difference is the injection of the top-plate switches alone. It
     # follows the sampled level and, through the kick that the previous frame's plates leave
     # on Vcom, the previous level, so it is fitted to both.
-    rows, targets = [], []
-    for frame in flat:
-        rows.append([1.0, frame["level"] - VCOM, frame["previous"] - VCOM])
-        targets.append(difference(f"held_{frame['index']}"))
-    injection = solve(rows, targets)
+    references = [difference(f"held_{frame['index']}") for frame in flat]
+    injection, residual = fit_injection(flat, references)
     result["injection_v"], result["injection_per_level"], result["injection_per_previous"] = injection
-    result["injection_spread_v"] = max(targets) - min(targets)
-    result["injection_fit_residual_v"] = max(
-        abs(sum(a * b for a, b in zip(row, injection)) - target)
-        for row, target in zip(rows, targets))
+    result["injection_spread_v"] = max(references) - min(references)
+    result["injection_fit_residual_v"] = residual
 
     def injected(frame):
         return sum(a * b for a, b in zip(injection, [1.0, frame["level"] - VCOM,
