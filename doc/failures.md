@@ -166,3 +166,15 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: the memory bench at slow converted the major carry (256 LSB) after frames at codes 256, 0 and 511. Against the frame at 256, the first strobe's preamp output moved the transition by -0.094 LSB after code 0 and +0.090 LSB after 511, and by -0.051 and +0.054 LSB with the clock halved to 13 MHz. At the first strobe vx - refn was still 0.16 mV from its value at the half clock's strobe (vx -0.082 mV, refn +0.078 mV). In the diagnostic copies, Vcom or refn from an ideal source took the shift to 0.002 LSB, while taps held still, the bootstrap capacitor reset in hold and y held in tracking each left it (`make memory` at commit 05f265b, extracted array). At fast the shifts were ±0.010 LSB.
 - Cause: the trim array's plates sit behind minimum transmission gates, 22 kΩ at slow with the taps near mid-rail, and the 16-unit plate is 148 fF. When START falls, the plates going to ground lead the MSB plate's slower PMOS switch, vx dips by 320 mV for a few ns, and the preamp's common source pulls refn down by 21 mV. refn pushes the trim plates off their taps, and they return through their switches over tens of ns: in a probe of the trim front end at slow the plates of bits 4 and 3 were still moving by 1.3 and 1.2 mV between 10 and 17 ns after START fell, and refn with them. While tracking, the same plates lag refn as it follows Vcom back from the previous frame's kick, so what they still owe at the sampling instant follows the previous frame. Holding the taps still does not help, because the taps are stiff behind their 5 pF; the resistance is in the switches.
 - Fix: the tap switches are sized with their plates, 0.21 µm a unit and never under minimum (0.84, 1.68 and 3.36 µm for bits 2, 3 and 4), so that every plate returns in about 0.4 ns at slow. The same bench then gave +0.023 and -0.023 LSB at slow and +0.017 and -0.015 LSB at fast, which only Vcom from an ideal source removes, and vx - refn at the first strobe was within 0.003 mV of its half-clock value (`make memory`, extracted array). The dip itself remains. What is left is the sampled injection following the Vcom kick, a property of the sampler, which the model now carries as a term in the previous frame's level.
+
+## Model's offset 7 % short of the trim search's
+
+- Seen: with the blocks in the converter's order, the same-die bench found the model's MSB decision level 0.014 LSB from the trim search's untrimmed offset at tt without mismatch and at sample 1, but 0.115 LSB away at sample 2, against 0.1 LSB (`make same-die` on the tree of commit 2bc9bce, extracted array). The three differences were 7 % of the offsets themselves (0.08, 0.12 and 1.62 LSB).
+- Cause: the model's plate weights were read on vx, while the comparator decides on vx - refn, and refn follows vx by 6.6 % through the preamp's input pair: in the model's front end a 10 fC charge step raised vx by 13.4 mV and refn by 0.9 mV. The model referred the comparator's threshold to the input through weights 6.6 % too large.
+- Fix: the weights are read on vx - refn. The differences became 0.0996 and 0.096 LSB at samples 1 and 2, a constant offset between the trim front end's first strobe and the model (`make same-die` at commit 124972b), and the transition rows stayed met at every corner. An earlier order, with the comparator last and the other blocks placed idle ahead of it in the comparator deck, drew the right dies but made that deck take 205 s in place of about 30 s, so gansa_analog now lists the comparator first.
+
+## bit_window read as a wrong unit
+
+- Seen: the clean-clone CI run at commit 313894f ended SIGNOFF FAIL on one item of 28: signoff found the window bench's residue, 0.008 mV at -40 °C and 0.023 mV at 85 °C at slow, so far under the row's 1.17 mV that it took it for a figure printed without its unit's prefix. Every other row was met.
+- Cause: the residue is vx - refn at the bit-8 strobe against its value before the next edge. It was 0.16 mV while refn settled through the trim plates' minimum switches, and with those switches widened refn settles with vx.
+- Fix: the window bench lists residue_mv in as_printed, signoff's key for a figure that is right as printed. The row and its limit are unchanged.
