@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading the specification and the plan side by side, again once the whole converter worked on the schematic, again once it was signed off, and once more for the energy budget and the 10-bit version. Each case is listed with the fix taken, the bench, row or test that answers it, and its last result. Results name the run that made them and say whether they come from the schematic or the extracted array.
+The plan was reviewed before design work by reading the specification and the plan side by side, again once the whole converter worked on the schematic, again once it was signed off, once more for the energy budget and the 10-bit version, and once more when the cross-checks had landed. Each case is listed with the fix taken, the bench, row or test that answers it, and its last result. Results name the run that made them and say whether they come from the schematic or the extracted array.
 
 Findings of the plan's review
 -----------------------------
@@ -39,7 +39,7 @@ Findings of the plan's review
      - medium
      - Cb + Cxy = (16 Cu + Cpy) / 15 with Cpy and Cxy from the extracted array, LSB bottom-plate wires kept out from under vx
      - project row bridge_seam (seam bench on the extracted array); dnl rows of the model; project row seam_dnl
-     - Met: Cb = 22.0 fF from the extracted Cpy = 31.2 fF and Cxy = 1.24 fF, drawn at 22.2 fF to centre the carries (see E1); seam error +0.073, +0.108 and +0.017 LSB at tt, slow and fast against ±0.25 LSB; model DNL within ±0.364 LSB over ten samples at each corner, 0.136 LSB at tt without mismatch (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, extracted array)
+     - Met: Cb = 22.0 fF from the extracted Cpy = 31.2 fF and Cxy = 1.24 fF, drawn at 22.2 fF to centre the carries (see E1); seam error +0.073, +0.108 and +0.017 LSB at tt, slow and fast against ±0.25 LSB; model DNL within -0.303 and +0.273 LSB over ten samples at each corner, 0.137 LSB at tt without mismatch (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
    * - R5
      - The LSB top plate has no DC path
      - high
@@ -51,7 +51,7 @@ Findings of the plan's review
      - medium
      - Majority of an odd count a step, first frame after a code change ignored
      - trim known-answer tests; trim bench
-     - 79 Python tests pass, among them the continued front end through a stand-in ngspice that inverts the first frame after a code change, and the three planted trim bugs are caught (``make test`` in the CI run at commit b1a2326); residual_offset at most 0.55 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+     - 89 Python tests pass, among them the continued front end through a stand-in ngspice that inverts the first frame after a code change, and the three planted trim bugs are caught (``make test`` in the CI run at commit ab6b454); residual_offset at most 0.33 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
    * - R7
      - Reset released mid-frame can put a half-converted code out as valid
      - high
@@ -63,19 +63,19 @@ Findings of the plan's review
      - medium
      - Convert bench at 45 % duty at every corner, inputs either side of the major carries; window bench with the logic as cells (D3)
      - convert_corners at slow; project row bit_window
-     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.16 mV at slow with the routed logic, 16.4 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+     - Met: code error 0 LSB at slow with 45 % duty; bit_window residue 0.023 mV at slow with the routed logic, 16.3 ns from the MSB switch gate to the strobe (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
    * - R9
      - CI time of the trim search on the whole converter
      - medium
      - Trim on a front end that stops at the bit-8 strobe; budget from a timed frame
      - README's bench times and CI wall time
-     - The whole CI run took 1418 s on 8 cores, the trim bench 59 of its 152 core-minutes (CI at commit b1a2326, README's bench table)
+     - The whole CI run took 1530 s on 8 cores, the trim bench 63 of its 161 core-minutes (CI at commit ab6b454, README's bench table)
    * - R10
      - Trim range and step from first numbers
      - medium
      - Taps set from the simulated step (see D6)
      - trim bench prints the untrimmed offset and the step; project row trim_step
-     - Step 0.598 to 0.613 mV at tt, 0.618 to 0.636 mV at slow, 0.574 to 0.589 mV at fast; untrimmed offset -1.7 to 6.9 mV, inside the 31 steps each side (17.8 mV at least) (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+     - Step 0.600 to 0.610 mV at tt, 0.623 to 0.633 mV at slow, 0.577 to 0.587 mV at fast; untrimmed offset 0.12 to 4.18 mV, inside the 31 steps each side (17.9 mV at least) (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
 
 Cases from the second review
 ----------------------------
@@ -103,7 +103,7 @@ These cases held for the plan and were fixed in the design.
      - high
      - Search at 27 °C and 1.8 V at the corner's process and mismatch, then the largest offset over the four supply and temperature extremes
      - trim bench, residual_offset
-     - Met: largest residual over the four supply and temperature extremes 0.55 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+     - Met: largest residual over the four supply and temperature extremes 0.33 LSB over six samples at each of tt, slow and fast (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
    * - C3
      - The first valid code after reset is sampled through an uncharged bootstrap
      - high
@@ -161,7 +161,7 @@ Cases of the review's second round, held against the converter as it stood on th
      - medium
      - Tap spacing scaled from the measured step
      - project row trim_step (trim bench, six samples at every corner)
-     - Met: step 0.574 to 0.636 mV over six samples at each of tt, slow and fast, mean 0.607 mV at tt, with the step's offsets read to 0.00625 LSB on Gear steps (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array)
+     - Met: step 0.577 to 0.633 mV over six samples at each of tt, slow and fast, mean 0.605 mV at tt, with the step's offsets read to 0.00625 LSB on Gear steps (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array)
 
 The built converter
 -------------------
@@ -189,19 +189,19 @@ Cases of the review's third round, held against the converter as signed off, wit
      - medium
      - Transition bench: four transition levels bisected on the transistors to 0.05 LSB beside the noise-free model's
      - ``make transitions`` (design rows at most 0.2 LSB, outside CI)
-     - Open. Without mismatch at tt every level agrees within 0.094 LSB. With mismatch the model's sample is another draw of the kit's mismatch than the converter's (E3), so the four levels move together by +1.1 LSB (sample 1) and -0.5 LSB (sample 2), with a spread of 0.10 and 0.15 LSB. At slow without mismatch -0.125 to -0.325 LSB, traced to ``comparator_threshold_v`` (the mean injection of the flat frames) and to the previous sample's kick, which the model lacks (``make transitions`` at commit d03ab27, 25 December 2026, extracted array; transition note)
+     - See H1 and H2: the bench now converts six transitions after near and far frames, with rows at tt, slow and fast and with two samples at tt. Met in the design runs: largest differences 0.125, 0.175 and 0.075 LSB at tt, slow and fast without mismatch and 0.125 LSB at tt samples 1 and 2, against 0.2 LSB (``make transitions`` at commit 124972b, 26 December 2026, extracted array; transition note)
    * - F3
      - CI over its 30 minutes (1998 s in the review's clean-clone run)
      - medium
      - Cheaper trim and model benches with every corner, sample and row kept; 25 minutes for the 9-bit configurations with the energy work
      - CI wall time in the README
-     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
+     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326), and 1530 s with the work on one die a seed and the front end's memory (CI at commit ab6b454). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
    * - F4
      - 284 fJ a conversion step against about 85 fJ for the open SKY130 peer
      - medium
      - The plan's energy budget (preamp at most 26 µA, vdd at most 42 µA, vref at most 9 µA)
      - supply design bench and energy rows, with the energy work
-     - Open, not yet built: 110 µA from vdd and 32.0 µA from vref at tt (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array, supply bench)
+     - Open, not yet built: 110 µA from vdd and 32.0 µA from vref at tt (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array, supply bench)
    * - F5
      - Transistor benches at ngspice's default reltol, while three rows are read in fractions of a millivolt
      - high
@@ -213,7 +213,7 @@ Cases of the review's third round, held against the converter as signed off, wit
      - medium
      - The window bench runs the logic as the flow routed it, with its clock tree, port buffers and each net's wire capacitance, as kit cells on transistors
      - project row bit_window
-     - Met: MSB switch gate 1.16 to 1.18 ns after the clock edge (0.94 ns with the synthesised gates alone), 16.3 ns before the strobe, residue 0.16 mV at -40 °C and 0.03 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array, routed logic)
+     - Met: MSB switch gate 1.16 to 1.18 ns after the clock edge (0.94 ns with the synthesised gates alone), 16.3 ns before the strobe, residue 0.16 mV at -40 °C and 0.03 mV at 85 °C against 1.17 mV at slow (whole ``signoff run`` in CI at commit b1a2326, 25 December 2026, extracted array, routed logic); 0.008 and 0.023 mV since the trim plates' switches were widened (CI at commit ab6b454)
 
 The review's other lesser cases stand as open items in the README: the model leaves out DAC settling (held by the transistor rows), the model's comparator noise is the preamp's alone, the trim range at fast is short of 18.6 mV, and signoff's table marks every converter row "on the schematic" although the array is extracted.
 
@@ -263,6 +263,34 @@ Cases of the review's fourth round. Each was fixed in the plan, and none has a b
      - planted-error bench at ±12 LSB; MSB-step row
      - Open: the 10-bit version is not built
 
+The cross-checks
+----------------
+
+Cases of the review's fifth round, held against the cross-checks as landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - H1
+     - A seed is another die in another deck: the model's comparator deck placed its blocks in an order of its own, so the transition bench's four differences moved together by +1.1 and -0.5 LSB at tt samples 1 and 2, and no per-die comparison of model and transistors could be made
+     - medium
+     - gansa_analog lists the comparator's blocks first, and every deck that switches mismatch on places the blocks in that order ahead of any other device: the model's comparator deck the first four, its front end and the trim front end all ten, the converter decks through gansa_analog. The model's plate weights are read on vx - refn, which the comparator decides on
+     - design row same_die (same-die bench, at most 0.1 LSB, tt, two samples); design row transitions_typical
+     - Met in the design runs: the trim search's untrimmed offset and the model's threshold, both referred to the input, differ by 0.0996 and 0.096 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model, 0.0004 LSB inside the row (``make same-die`` at commit 124972b, 26 December 2026, extracted array); 0.014 and 0.115 LSB with the weights read on vx (commit 2bc9bce). With mismatch the transition differences are those without it, transitions_typical 0.125 LSB at both samples, where the four differences had moved together by +1.1 and -0.5 LSB (``make transitions`` at commit 124972b)
+   * - H2
+     - The model misses the front end's memory at slow: transitions 0.125 to 0.325 LSB under the model's, refn still about 0.1 mV from its final value at the first strobe after the MSB step's dip, and the transistors' code 255 within about 0.05 LSB of the DNL limit on the worst of nine dies
+     - high
+     - The memory bench found the path, Vcom through the trim array's plates behind minimum tap switches, which was a circuit fault: the tap switches are sized with their plates. The model's injection is fitted to the sampled and the previous level. Transition rows after near and far frames at tt, slow and fast, and a transistor DNL row at slow with two samples
+     - ``make memory`` at slow and fast; design rows transitions_tt, transitions_slow, transitions_fast and transistor_dnl_slow
+     - Met in the design runs: at the major carry's first strobe at slow the shift after frames at codes 0 and 511 went from -0.094 and +0.089 LSB to +0.023 and -0.023 LSB, and refn at the first strobe is within 0.005 mV of its half-clock value, where it was 0.16 mV away (``make memory`` at commits 05f265b and 4b17f14). transitions_tt 0.125, transitions_slow 0.175 and transitions_fast 0.075 LSB against 0.2; the transistors' DNL of code 255 at slow -0.169 LSB without mismatch and -0.227 and -0.208 LSB at samples 1 and 2, so the major carry was not moved (``make transitions`` at commit 124972b, 26 December 2026, extracted array). Every CI row held at every corner with its samples, and both configurations ended SIGNOFF PASS (clean-clone CI at commit ab6b454, 1530 s): model SNDR at least 53.58 dB, DNL within -0.303 and +0.273 LSB, agreement 0 LSB, residual offset at most 0.33 LSB
+
 Found while building the model
 ------------------------------
 
@@ -281,7 +309,7 @@ Found while building the model
      - high
      - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; equal coupling per unit is not reached (failure log, three attempts)
      - rows dnl_high and dnl_low at every corner with ten samples; project row seam_dnl
-     - Met: DNL within ±0.364 LSB (whole ``signoff run`` in CI at commit ba29075, 25 December 2026, model with parameters from the extracted array)
+     - Met: DNL within -0.303 and +0.273 LSB (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, model with parameters from the extracted array)
 
 Found while cross-checking
 --------------------------
@@ -305,6 +333,6 @@ Found while cross-checking
    * - E3
      - ngspice draws each device's mismatch in the order that it expands the netlist, so the model's block decks and the converter's deck get different draws from one seed; a model sample is a sound sample of the kit's mismatch but not the same die as the transistor run of that seed
      - low
-     - None yet. The model's rows are statistics over samples and stand. A comparison of one sample with the transistors must leave out the common offset, or take the threshold from the converter's own draw
-     - transition bench
-     - Open: at tt sample 1 the model's threshold is 2.17 mV from the converter's, moving four transitions together by +1.1 LSB (transition note)
+     - Answered by H1: every deck that switches mismatch on places the blocks in the order of gansa_analog
+     - same-die bench; transition bench with samples
+     - See H1

@@ -20,23 +20,23 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit b1a2326, 25 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench).
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit ab6b454, 26 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench).
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
 | convert_typical | at most 1.5 LSB | 0 LSB | tt | extracted array | met |
 | convert_corners | at most 1.5 LSB | 0 LSB | tt, slow (45 % duty), fast | extracted array | met |
 | comparator_decision | at most 4 ns | 2.48 ns | slow, 85 °C | schematic | met |
-| msb_settling | at most 1.17 mV | 0.62 mV | tt, 85 °C | extracted array | met (also in `signoff/cdac.toml`) |
+| msb_settling | at most 1.17 mV | 0.75 mV | slow, 85 °C | extracted array | met (also in `signoff/cdac.toml`) |
 | supply_current | at most 300 µA | 110 µA | tt | extracted array | met |
 | reference_current | reported | 32.0 µA | tt | extracted array | reported |
 | bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | schematic | met |
-| residual_offset | at most 1.5 LSB | 0.55 LSB | fast, sample 5 of 6 | extracted array | met at tt, slow and fast |
-| sndr | at least 49.9 dB | 52.80 dB | slow, sample 10 of 10 | model | met |
-| sndr_typical (stretch) | at least 52 dB | 53.85 dB | tt, sample 8 | model | met |
-| dnl_high, dnl_low | within ±0.5 LSB | +0.349, -0.364 LSB | fast sample 8, tt sample 9 | model | met |
-| inl_high, inl_low | within ±1 LSB | +0.326, -0.327 LSB | slow, sample 8 | model | met |
-| inl_ideal (printed) | | -3.94 to 1.80 LSB | | model | untrimmed offset included |
+| residual_offset | at most 1.5 LSB | 0.33 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
+| sndr | at least 49.9 dB | 53.58 dB | fast, sample 10 of 10 | model | met |
+| sndr_typical (stretch) | at least 52 dB | 53.91 dB | tt, sample 10 | model | met |
+| dnl_high, dnl_low | within ±0.5 LSB | +0.273, -0.303 LSB | fast sample 9, tt sample 10 | model | met |
+| inl_high, inl_low | within ±1 LSB | +0.270, -0.325 LSB | fast sample 4, tt sample 10 | model | met |
+| inl_ideal (printed) | | -2.42 to 2.11 LSB | | model | untrimmed offset included |
 | model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted array | met |
 | logic_bench | 0 failures | 0 | | RTL on the ideal model | met |
 | logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
@@ -46,37 +46,37 @@ Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.t
 | bridge_floor (project) | at least -100 mV | -55.2 mV | slow, -40 °C | extracted array | met |
 | bridge_seam (project) | -0.25 to 0.25 LSB | +0.108 LSB | slow | extracted array | met |
 | seam_dnl (project) | at most 0.5 LSB | 0.136 LSB | tt, no mismatch | model | met |
-| trim_step (project) | 0.54 to 0.66 mV | 0.574 to 0.636 mV | fast and slow | extracted array | met at every corner and sample |
-| bit_window (project) | at most 1.17 mV | 0.16 mV | slow, -40 °C | extracted array, routed logic | met; MSB switch gate 1.16 to 1.18 ns after the clock edge |
+| trim_step (project) | 0.54 to 0.66 mV | 0.577 to 0.633 mV | fast and slow | extracted array | met at every corner and sample |
+| bit_window (project) | at most 1.17 mV | 0.023 mV | slow, 85 °C | extracted array, routed logic | met; MSB switch gate 1.16 to 1.18 ns after the clock edge |
 | overrange_clipping (project) | at most 1.5 LSB | 0 LSB | every corner | extracted array | met: -0.2 V reads 0, 1.4 V reads 511 |
 | overrange_recovery (project) | at most 1.5 LSB | 0 LSB | every corner | extracted array | met |
 | comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
-| msb_settling_low_supply (project) | at most 1.17 mV | 0.64 mV | fast at 1.62 V, 85 °C | extracted array | met |
+| msb_settling_low_supply (project) | at most 1.17 mV | 0.66 mV | fast at 1.62 V, 85 °C | extracted array | met |
 | bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
 
-The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (284 fJ a conversion step at typical).
+The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (287 fJ a conversion step at typical).
 
-The whole CI run took 1418 s (23.6 minutes) on 8 cores, under the 30 minutes that the plan allows, with nothing else running on the machine. Earlier clean-clone runs of this work took 1933 s (commit c68f5e9) before the trim bench's front end was continued from trial to trial and 1386 s (commit 3a7de78) with a 0.5 ns maximum step in the code benches, which misread three codes at tt and was taken out again (failure log). The review's own run of the previous release took 1998 s, so a slower machine can still take CI near 30 minutes; the trim bench (59 core-minutes) and the model bench (43) remain where time can be won. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and 20 s on the array's configuration; the three planted faults of the converter take another 84 s.
+The whole CI run took 1530 s (25.5 minutes) on 8 cores, under the 30 minutes that the plan allows, with nothing else running on the machine. The run before it, at commit 313894f, failed on one item: signoff took the window bench's residue, which the trim fix had brought from 0.16 to 0.023 mV, for a figure printed without its unit's prefix (failure log). The previous release's clean-clone run took 1418 s (commit b1a2326) and the review's own run of it 2061 s, so a slower machine can take CI past 30 minutes; the trim bench (63 core-minutes) and the model bench (44) remain where time can be won. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and 20 s on the array's configuration; the three planted faults of the converter take another 91 s.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| agreement | 3 | 254 | 12.6 |
-| comparator | 8 | 3 | 0.3 |
-| convert | 3 | 202 | 9.8 |
-| dac_settling | 8 | 21 | 2.6 |
-| flow | 1 | 117 | 1.9 |
-| logic | 1 | 1 | 0.0 |
-| model | 31 | 89 | 43.1 |
-| overrange | 3 | 163 | 7.9 |
+| agreement | 3 | 265 | 13.1 |
+| comparator | 8 | 4 | 0.4 |
+| convert | 3 | 218 | 10.7 |
+| dac_settling | 8 | 21 | 2.7 |
+| flow | 1 | 126 | 2.1 |
+| logic | 1 | 0 | 0.0 |
+| model | 31 | 90 | 44.2 |
+| overrange | 3 | 178 | 8.6 |
 | seam | 3 | 4 | 0.2 |
-| startup | 8 | 2 | 0.3 |
-| supply | 1 | 524 | 8.7 |
-| trim | 18 | 220 | 59.4 |
-| window | 2 | 101 | 3.1 |
-| dac_settling (array alone) | 6 | 20 | 1.9 |
-| all | | | 152.0 |
+| startup | 8 | 4 | 0.3 |
+| supply | 1 | 591 | 9.8 |
+| trim | 18 | 227 | 63.2 |
+| window | 2 | 109 | 3.4 |
+| dac_settling (array alone) | 6 | 25 | 2.4 |
+| all | | | 161.1 |
 
-A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 202 s in that run). A model run takes about 90 s, of which the two block decks take about 65 s. A trim sample takes 72 frames of its four-clock front end, 3 to 4 minutes of one core.
+A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 218 s in that run). A model run takes about 90 s, of which the two block decks take about 65 s. A trim sample takes 72 frames of its four-clock front end, 3 to 4 minutes of one core.
 
 ## Layout
 
@@ -103,7 +103,9 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make distortion-sine` | A 128-point near-Nyquist sine through the whole converter on transistors at slow (about 45 minutes of one core) beside the model's noise-free SNDR at slow |
 | `make accuracy` | The convergence check: each bench read in millivolts or fractions of an LSB at its deck's tolerance and at a tenth of it, at its corner of least margin (about 45 minutes on two cores); the table is in `doc/accuracy.md` |
 | `make cross-extract` | Extracts the array a second time with KLayout-PEX's 2.5D engine (in a Python 3.12 venv under `build/`, installed from PyPI the first time) and runs the seam deck on both extractions (about a minute); `doc/cross_extraction.md` |
-| `make transitions` | Bisects four transition levels on the transistors beside the noise-free model at tt (two mismatch samples) and slow (about 35 minutes on two cores); `doc/transitions.md` |
+| `make transitions` | Bisects six transition levels on the transistors, each after a frame at its own level and after a far one, beside the noise-free model at tt, slow and fast and with two mismatch samples at tt and slow, with the transistors' DNL of codes 255 and 256 (about 60 minutes on eight cores); `doc/transitions.md` |
+| `make memory` | The front end's memory at the major carry after frames at codes 0, 256 and 511, at 26 and 13 MHz, and in diagnostic copies that hold one path still, at slow and fast (about 15 minutes on eight cores); `doc/transitions.md` |
+| `make same-die` | The trim search's untrimmed offset beside the model's threshold at tt, two mismatch samples (about 2 minutes on two cores); `doc/transitions.md` |
 | `make datasheet` | Redraws the datasheet's spectrum and linearity plots and prints its table of rows from a finished `make signoff` |
 | `make layout-png` | Redraws `doc/cdac_layout.png` from the GDS with KLayout's Python module (`PYTHON_EXE`) |
 
@@ -118,19 +120,19 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 | Logic | `rtl/*.sv` | synthesisable; runs in ngspice through d_cosim |
 | Gate netlists | `build/logic/gansa_logic_gates.spice`, `build/logic/gansa_logic_routed.spice` | the first built by `make logic` with Yosys onto sky130_fd_sc_hd and simulated on transistors in the supply bench; the second is the flow's routed netlist with its wire capacitance from the SPEF, written by `make logic-routed` for the window bench; both by `tools/gates_spice.py` |
 | Benches | `benches/*.sp`, `benches/*.cir`, `benches/*.py` | plain ngspice decks, the deck fragments of the command benches, and the command benches (model, agreement, seam, residual offset, logic); every converter bench simulates the extracted array. The flow bench's script, `flow/harden.py`, stays beside the flow's configuration |
-| Design benches | `design/*.toml`, `design/*.mk` | crossings, distortion, the transistor sine, the convergence check, the second extraction and the transition levels, run outside CI |
+| Design benches | `design/*.toml`, `design/*.mk` | crossings, distortion, the transistor sine, the convergence check, the second extraction, the transition levels, the front end's memory and the same-die check, run outside CI |
 | Trim procedure | `tools/trim.py` | production offset trim |
 | Model | `model/*.sv`, `benches/model.py`, `benches/model_blocks.py` | real-number SystemVerilog of the analog part, run with the RTL in Icarus; its parameters come from block runs at the corner and sample |
 | Measurements | `tools/spectrum.py`, `tools/histogram.py`, `tools/records.py` | FFT and SNDR, histogram DNL and INL, with known-answer tests in `tests/test_measure.py` |
 | Logic flow | `flow/` | the stock OpenROAD flow of the synthesised logic on sky130_fd_sc_hd; results in `build/flow/` |
 | Datasheet | `doc/datasheet.md` | plots by `tools/datasheet_plots.py`, table by `tools/datasheet_table.py` |
-| Design notes | `doc/accuracy.md`, `doc/cross_extraction.md`, `doc/transitions.md`, `doc/crossings.md`, `doc/failures.md`, `doc/design_review.rst` | convergence check (table by `tools/accuracy_table.py`), second extraction, transition levels, crossings, failure log, review table |
+| Design notes | `doc/accuracy.md`, `doc/cross_extraction.md`, `doc/transitions.md`, `doc/crossings.md`, `doc/failures.md`, `doc/design_review.rst` | convergence check (table by `tools/accuracy_table.py`), second extraction, transition levels with the front end's memory and the same-die check, crossings, failure log, review table |
 
 ## Open items
 
-Every row of both configurations in `signoff/` is met. `signoff/pending` holds the two design rows of the transition bench (`design/transitions.toml`, outside CI), which are not met for the reasons below. These are recorded but are not rows of CI:
+Every row of both configurations in `signoff/` is met, and so is every design row of `design/transitions.toml` (outside CI), so `signoff/pending` is empty. These are recorded but are not rows of CI:
 
-- The trim range is 31 steps each side: 17.8 to 18.3 mV at fast, 18.5 to 19.0 mV at tt and 19.2 to 19.7 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 4 % at fast and 0.5 % at tt. It covers the untrimmed offsets seen, -1.7 to 6.9 mV. The step itself is held by the trim_step row.
+- The trim range is 31 steps each side: 17.9 to 18.2 mV at fast, 18.6 to 18.9 mV at tt and 19.3 to 19.6 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.8 % at fast. It covers the untrimmed offsets seen, 0.12 to 4.18 mV. The step itself is held by the trim_step row.
 - The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps (`signoff extract signoff/gansa.toml cdac` before the track order was changed; with the order as drawn the same extraction sweep puts the bit-7 carry at +0.118 LSB and the bit-8 carry at -0.114 LSB against a 19.85 fF unit). It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
 - The flow's setup slack of 0.165 ns at the slow Liberty view comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start, sample and bit 8 take 1.4 ns to a rising output at that view.
 - The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
@@ -139,5 +141,7 @@ Every row of both configurations in `signoff/` is met. `signoff/pending` holds t
 - The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench, schematic). Neither is a locked row.
 - The model's comparator noise is the preamp's alone, from `.noise`. The latch's noise and the noise of the reference and the dividers are not in it.
 - An input under ground at the highest supply overstresses the input side: at -0.2 V and 1.98 V the sampling PMOS, the vref switches and two bootstrap devices see 2.18 V against the 1.98 V of normal use (overrange bench at fast, failure log). Codes clip and recover at every corner, and the datasheet limits the input to vdd - 1.98 V to 1.6 V. The input side is not redesigned for it.
-- The model's mismatch sample is not the same die as the transistors' sample of the same seed, because ngspice draws mismatch in the order that it expands each deck (review case E3). The model's rows are statistics over ten samples and stand, but the transition bench's raw differences with mismatch (+1.1 and -0.5 LSB at tt samples 1 and 2) are a common offset of two draws; their spread is 0.10 and 0.15 LSB. At slow without mismatch the four transitions sit 0.125 to 0.325 LSB below the model's, from the model's mean charge injection and the previous sample's kick, which it lacks (`make transitions`, transition note).
+- A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.0996 and 0.096 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model that leaves 0.0004 LSB of margin (`make same-die`, transition note).
+- The model carries the front end's memory of the previous frame as a term of the sampled injection, about 0.01 LSB after a frame at the far end, against ±0.02 LSB at the major carry's first strobe on the transistors at slow and fast since the trim plates' switches were widened (`make memory`). Transitions decided at the last strobe keep more: 256/257 sits 0.11 LSB higher after a frame at code 0 than after one at its own level, at tt and at slow, where the model moves it by 0.008 LSB. The transition rows still hold within 0.2 LSB at every corner (`make transitions`, transition note).
+- When START falls, vx still dips by 320 mV at slow for a few ns, because the plates going to ground settle in about 0.3 ns and the MSB plate's PMOS vref switch in about 2 ns. refn recovers from the dip within a few ns since the fix, and vx - refn at the first strobe is within 0.005 mV of its value with the clock halved.
 - The sine bench runs at reltol 1e-4, chosen from the review's 1e-3 against 1e-4 run. 1e-4 against 1e-5 has not been run, and neither has the tracking bench's pair.

@@ -2,7 +2,7 @@
 
 Gansa is a 9-bit, 2 MS/s single-ended SAR ADC hard macro on SKY130 with production offset trim. The input is sampled on the bottom plates of a split capacitor array, five MSB bits bridged to four LSB bits, with single-reference switching, and a PMOS-input preamp and StrongARM latch take each decision at Vcom. A 6-bit capacitor array on the preamp's reference input trims the offset from static pins. It runs from 1.62 to 1.98 V over -40 to 85 °C, takes a 1.2 V reference and a 26 MHz clock, and converts in 13 clocks. The input spans 0 to 1.2 V, so 1 LSB is 2.34 mV.
 
-Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit b1a2326, 25 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
+Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit ab6b454, 26 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
 
 ## Ports
 
@@ -40,50 +40,50 @@ Min and max are over the corners (tt; slow, ss at 1.62 V and -40 °C with high p
 | DC codes against ideal, whole converter on transistors, typical alone | at most 1.5 | 0 | 0 | 0 | LSB | 1 | extracted array, other blocks schematic |
 | DC codes against ideal, whole converter on transistors, every corner | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
 | Comparator decision at 1.17 mV overdrive, no mismatch, transistors | at most 4 | 0.4457 | 0.869 | 2.485 | ns | 6 | schematic |
-| MSB step error at the comparator input 12 ns after the step, extracted array | at most 1.17 | 0.4555 | 0.592 | 0.623 | mV | 6 | extracted array, other blocks schematic |
-| Average VDD current while converting, reference charge excluded | at most 300 | 110 | 110 | 110 | uA | 1 | extracted array, other blocks schematic |
+| MSB step error at the comparator input 12 ns after the step, extracted array | at most 1.17 | 0.2701 | 0.6105 | 0.7547 | mV | 6 | extracted array, other blocks schematic |
+| Average VDD current while converting, reference charge excluded | at most 300 | 110.3 | 110.3 | 110.3 | uA | 1 | extracted array, other blocks schematic |
 | Average Vref current while converting, reported | printed | 32.02 | 32.02 | 32.02 | uA | 1 | extracted array, other blocks schematic |
 | Self-biased reference within 5% of its final current after the supply ramp | at most 10 | 0.1647 | 0.2183 | 0.2965 | us | 6 | schematic |
-| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.0938 | 0.2812 | 0.5479 | LSB | 18 | extracted array, other blocks schematic |
-| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 52.8 | 54.14 | 54.3 | dB | 30 | model, parameters from the extracted array |
-| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.85 | 54.14 | 54.3 | dB | 10 | model, parameters from the extracted array |
-| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1213 | 0.1667 | 0.3486 | LSB | 30 | model, parameters from the extracted array |
-| Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.3637 | -0.2274 | -0.1363 | LSB | 30 | model, parameters from the extracted array |
-| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.0676 | 0.1846 | 0.3263 | LSB | 30 | model, parameters from the extracted array |
-| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3267 | -0.2163 | -0.1358 | LSB | 30 | model, parameters from the extracted array |
-| Largest INL against the ideal transfer, printed | printed | -3.939 | 0.3257 | 1.803 | LSB | 30 | model, parameters from the extracted array |
+| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.0938 | 0.1875 | 0.3281 | LSB | 18 | extracted array, other blocks schematic |
+| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 53.58 | 54.07 | 54.18 | dB | 30 | model, parameters from the extracted array |
+| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.91 | 54.07 | 54.18 | dB | 10 | model, parameters from the extracted array |
+| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1063 | 0.1517 | 0.273 | LSB | 30 | model, parameters from the extracted array |
+| Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.3029 | -0.1968 | -0.1361 | LSB | 30 | model, parameters from the extracted array |
+| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.1368 | 0.2158 | 0.2697 | LSB | 30 | model, parameters from the extracted array |
+| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3254 | -0.1933 | -0.1421 | LSB | 30 | model, parameters from the extracted array |
+| Largest INL against the ideal transfer, printed | printed | -2.424 | 0.5985 | 2.106 | LSB | 30 | model, parameters from the extracted array |
 | Model and transistor codes on the same DC inputs | at most 1 | 0 | 0 | 0 | LSB | 3 | model and transistors, extracted array |
 | Self-checking SAR bench around the model, failed conversions | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
 | Unknown outputs after reset, Icarus | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.1652 | 0.1652 | 0.1652 | ns | 1 | routed logic, OpenROAD |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.1419 | 0.1419 | 0.1419 | ns | 1 | routed logic, OpenROAD |
 | Routing and antenna violations of the hardened SAR logic | at most 0 | 0 | 0 | 0 |  | 1 | routed logic, OpenROAD |
-| Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -55.17 | -53.58 | -50.2 | mV | 6 | extracted array, other blocks schematic |
-| Residue at vx at the bit-8 strobe, 45 % duty, routed logic as the kit's cells on transistors | at most 1.17 | 0.02855 | 0.09592 | 0.1633 | mV | 2 | extracted array, other blocks schematic |
-| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.5744 | 0.6072 | 0.6363 | mV | 18 | extracted array, other blocks schematic |
-| LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01682 | 0.07296 | 0.1081 | LSB | 3 | extracted array, other blocks schematic |
-| Largest DNL at typical without mismatch, model with the extracted bridge | at most 0.5 | 0.1364 | 0.1364 | 0.1364 | LSB | 1 | model, parameters from the extracted array |
+| Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -55.13 | -53.54 | -50.17 | mV | 6 | extracted array, other blocks schematic |
+| Residue at vx at the bit-8 strobe, 45 % duty, routed logic as the kit's cells on transistors | at most 1.17 | 0.007977 | 0.01568 | 0.02338 | mV | 2 | extracted array, other blocks schematic |
+| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.5774 | 0.6055 | 0.6329 | mV | 18 | extracted array, other blocks schematic |
+| LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01682 | 0.073 | 0.108 | LSB | 3 | extracted array, other blocks schematic |
+| Largest DNL at typical without mismatch, model with the extracted bridge | at most 0.5 | 0.1365 | 0.1365 | 0.1365 | LSB | 1 | model, parameters from the extracted array |
 | DC codes against ideal in the frames after inputs 0.2 V under ground and over the reference, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
 | Codes of inputs 0.2 V under ground and over the reference against 0 and 511, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
 | Comparator decision at 1.17 mV overdrive, fast transistors at 1.62 V | at most 4 | 1.467 | 1.631 | 1.796 | ns | 2 | schematic |
-| MSB step error 12 ns after the step, fast transistors at 1.62 V, extracted array | at most 1.17 | 0.6226 | 0.6318 | 0.641 | mV | 2 | extracted array, other blocks schematic |
+| MSB step error 12 ns after the step, fast transistors at 1.62 V, extracted array | at most 1.17 | 0.6463 | 0.6514 | 0.6566 | mV | 2 | extracted array, other blocks schematic |
 | Self-biased reference within 5% of its final current, fast transistors at 1.62 V | at most 10 | 0.2194 | 0.2249 | 0.2304 | us | 2 | schematic |
 
-The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C after a trim found at 27 °C and 1.8 V. INL against the ideal transfer carries the untrimmed threshold of the comparator with the charge injection of the sampling switches, -3.1 to 6.6 mV at vx over the model's samples. The logic's setup slack is 0.165 ns at the slow Liberty view (ss, -40 °C, 1.60 V) and 1.82 ns at the fast one (ff, -40 °C, 1.95 V); hold slack is 0.228 and 0.142 ns. The hardened logic has 139 cells.
+The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C after a trim found at 27 °C and 1.8 V. INL against the ideal transfer carries the untrimmed threshold of the comparator with the charge injection of the sampling switches, -3.2 to 4.1 mV at vx over the model's samples. The logic's setup slack is 0.165 ns at the slow Liberty view (ss, -40 °C, 1.60 V) and 1.82 ns at the fast one (ff, -40 °C, 1.95 V); hold slack is 0.228 and 0.142 ns. The hardened logic has 139 cells.
 
 ## Offset and trim
 
 | Corner | Untrimmed offset | Step | Range, 31 steps | Largest offset after trim |
 |---|---|---|---|---|
-| tt | -1.36 to 6.16 mV | 0.598 to 0.613 mV | 18.5 to 19.0 mV | 0.47 LSB |
-| slow | -1.18 to 5.71 mV | 0.618 to 0.636 mV | 19.2 to 19.7 mV | 0.52 LSB |
-| fast | -1.67 to 6.89 mV | 0.574 to 0.589 mV | 17.8 to 18.3 mV | 0.55 LSB |
+| tt | 0.27 to 3.80 mV | 0.600 to 0.610 mV | 18.6 to 18.9 mV | 0.23 LSB |
+| slow | 0.43 to 3.58 mV | 0.623 to 0.633 mV | 19.3 to 19.6 mV | 0.33 LSB |
+| fast | 0.12 to 4.18 mV | 0.577 to 0.587 mV | 17.9 to 18.2 mV | 0.28 LSB |
 
-Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The step is read from offsets found to 0.00625 LSB on a front end integrated with Gear steps (accuracy note). The range falls short of the specification's ±18.6 mV by up to 4 % at fast and by up to 0.5 % at tt. It covers every untrimmed offset seen.
+Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The step is read from offsets found to 0.00625 LSB on a front end integrated with Gear steps (accuracy note). The range falls short of the specification's ±18.6 mV by up to 3.8 % at fast. It covers every untrimmed offset seen. A seed draws the same die here as in the model bench and the converter decks, because every deck that switches mismatch on places the blocks in the converter's order, so these offsets are the dies of the model's samples 1 to 6.
 
 ## Supply, reference and figure of merit
 
-At typical the converter draws 110.0 µA from vdd and 32.0 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors). That is 236.5 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.14 dB at typical (median of ten samples, ENOB 8.70), the Walden figure of merit P / (2^ENOB fs) is 284 fJ a conversion step with the reference power and 238 fJ without it.
+At typical the converter draws 110.3 µA from vdd and 32.0 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors). That is 236.9 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.07 dB at typical (median of ten samples, ENOB 8.69), the Walden figure of merit P / (2^ENOB fs) is 287 fJ a conversion step with the reference power and 240 fJ without it.
 
 ## Inputs outside the range
 
@@ -93,7 +93,7 @@ The input range that the converter survives is vdd - 1.98 V to 1.6 V. Under grou
 
 ## Noise
 
-ngspice devices are silent in a transient, so the noise in the model is an estimate. The comparator's input-referred noise is the preamp's integrated output noise from a `.noise` run divided by its gain, 192 to 199 µV rms at vx at typical (169 to 179 µV at slow, 230 to 237 µV at fast). The latch's own noise is not in it. The sampled noise is kT/C of vx and refn from their capacitance, which the model bench measures with a known charge: 103 µV rms at vx at typical. Referred to vin both divide by the sampled weight, 0.83.
+ngspice devices are silent in a transient, so the noise in the model is an estimate. The comparator's input-referred noise is the preamp's integrated output noise from a `.noise` run divided by its gain, 188 to 198 µV rms at vx at typical (165 to 178 µV at slow, 228 to 236 µV at fast). The latch's own noise is not in it. The sampled noise is kT/C of vx and refn from their capacitance, which the model bench measures with a known charge: 103 µV rms at vx at typical. Referred to vin both divide by the sampled weight, 0.78 at typical as the comparator sees it on vx - refn.
 
 ## Spectrum and linearity
 
@@ -101,9 +101,9 @@ ngspice devices are silent in a transient, so the noise in the model is an estim
 
 ![Model DNL and INL, tt sample 1](model_linearity.png)
 
-The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 53.98 dB, DNL -0.21 to 0.15 LSB, INL -0.21 to 0.19 LSB).
+The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 54.01 dB, DNL -0.26 to 0.12 LSB, INL -0.19 to 0.21 LSB).
 
-The model takes its parameters from block runs at the same corner and sample. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, the sampled weight, the tracking lag and the capacitance of vx and refn, and a deck of the preamp and latch alone gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of one unit varies by 0.17 % (one sigma over ten samples), the lag is 0.41 to 0.44 ns (0.96 to 1.29 ns at slow) and the decision takes 0.75 to 0.93 ns at 1.17 mV. With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
+The model takes its parameters from block runs at the same corner and sample, in decks that place the blocks in the converter's order so that a seed is the converter's own die. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, read on vx - refn as the comparator sees them, the sampled weight, the charge injection as a function of the sampled level and of the previous frame's, the tracking lag and the capacitance of vx and refn, and a deck of the clock buffer, bias, preamp and latch gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of one unit varies by 0.17 % (one sigma over ten samples), the injection is 0.13 to 0.17 mV with about -2e-5 V a volt of the previous frame's level, the lag is 0.57 to 0.60 ns (0.98 to 1.11 ns at slow) and the decision takes 0.77 to 1.01 ns at 1.17 mV. Transition levels of the model and the transistors agree within 0.175 LSB at tt, slow and fast (`make transitions` at commit 124972b, transition note). With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
 
 ## Layout
 
