@@ -72,22 +72,28 @@ def logic_cell(root, folder):
     return path
 
 
+def converter_includes(root, folder, header, netlist):
+    """signoff's header and leaf cells, the levels above them and the logic's d_cosim cell."""
+    includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
+                                    ("gansa.spice", "gansa_analog.spice", "dac.spice")]
+    return includes + [logic_cell(root, folder)]
+
+
+def converter_fragment(root, accuracy=""):
+    with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
+        return fragment.read() + accuracy
+
+
 def main():
     started = time.monotonic()
     root = os.getcwd()
     try:
-        folder = model.environment("SIGNOFF_DIR")
-        os.makedirs(folder, exist_ok=True)
-        header = os.path.abspath(model.environment("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(model.environment("SIGNOFF_NETLIST"))
+        folder, header, netlist = model.signoff_paths()
         levels = [level(code) for code in [CODES[0]] * WARMUP + CODES]
 
         # TRANSISTORS
-        includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
-                                        ("gansa.spice", "gansa_analog.spice", "dac.spice")]
-        includes.append(logic_cell(root, folder))
-        with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
-            text = fragment.read()
+        includes = converter_includes(root, folder, header, netlist)
+        text = converter_fragment(root)
         deck = os.path.join(folder, "agreement.cir")
         converter_deck(deck, includes, text, levels)
         values = blocks.run(deck, os.path.join(folder, "agreement.log"), 1500)

@@ -115,15 +115,9 @@ def main():
     started = time.monotonic()
     root = os.getcwd()
     try:
-        folder = model.environment("SIGNOFF_DIR")
-        os.makedirs(folder, exist_ok=True)
-        header = os.path.abspath(model.environment("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(model.environment("SIGNOFF_NETLIST"))
-        includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
-                                        ("gansa.spice", "gansa_analog.spice", "dac.spice")]
-        includes.append(agreement.logic_cell(root, folder))
-        with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
-            text = fragment.read() + ACCURACY
+        folder, header, netlist = model.signoff_paths()
+        includes = agreement.converter_includes(root, folder, header, netlist)
+        text = agreement.converter_fragment(root, ACCURACY)
         levels = [level * blocks.LSB for level in LEVELS]
         measures = first_strobe_measures()
 

@@ -53,6 +53,14 @@ def environment(name):
     return value
 
 
+def signoff_paths():
+    """The run folder, made if missing, and the header and netlist that signoff wrote."""
+    folder = environment("SIGNOFF_DIR")
+    os.makedirs(folder, exist_ok=True)
+    return (folder, os.path.abspath(environment("SIGNOFF_HEADER")),
+            os.path.abspath(environment("SIGNOFF_NETLIST")))
+
+
 # BLOCKS
 
 def measure_blocks(folder, root):

@@ -31,10 +31,7 @@ def main():
     started = time.monotonic()
     root = os.getcwd()
     try:
-        folder = model.environment("SIGNOFF_DIR")
-        os.makedirs(folder, exist_ok=True)
-        header = os.path.abspath(model.environment("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(model.environment("SIGNOFF_NETLIST"))
+        folder, header, netlist = model.signoff_paths()
 
         # MODEL'S THRESHOLD FROM ITS BLOCK DECKS
         parameters = model.measure_blocks(folder, root)

@@ -112,10 +112,7 @@ def main():
     try:
         # A convergence check needs a finer bracket than the figure does.
         resolution = float(os.environ.get("SIGNOFF_TRANSITION_RESOLUTION") or RESOLUTION)
-        folder = model.environment("SIGNOFF_DIR")
-        os.makedirs(folder, exist_ok=True)
-        header = os.path.abspath(model.environment("SIGNOFF_HEADER"))
-        netlist = os.path.abspath(model.environment("SIGNOFF_NETLIST"))
+        folder, header, netlist = model.signoff_paths()
 
         # MODEL WITH THIS CORNER'S PARAMETERS, NO NOISE
         parameters = model.measure_blocks(folder, root)
@@ -132,11 +129,8 @@ def main():
 
         # TRANSISTORS
         # The pairs of a step are shared among a few transients side by side.
-        includes = [header, netlist] + [os.path.join(root, "cells", name) for name in
-                                        ("gansa.spice", "gansa_analog.spice", "dac.spice")]
-        includes.append(agreement.logic_cell(root, folder))
-        with open(os.path.join(root, "benches", "agreement.cir")) as fragment:
-            text = fragment.read() + ACCURACY
+        includes = agreement.converter_includes(root, folder, header, netlist)
+        text = agreement.converter_fragment(root, ACCURACY)
 
         def transient(job):
             run, part, pairs = job
