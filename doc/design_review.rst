@@ -195,7 +195,7 @@ Cases of the review's third round, held against the converter as signed off, wit
      - medium
      - Cheaper trim and model benches with every corner, sample and row kept; 25 minutes for the 9-bit configurations with the energy work
      - CI wall time in the README
-     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326), and 1530 s with the work on one die a seed and the front end's memory (CI at commit ab6b454). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
+     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326), and 1530 s and 1433 s with the work on one die a seed and the front end's memory (CI at commits ab6b454 and 8d5a11c). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
    * - F4
      - 284 fJ a conversion step against about 85 fJ for the open SKY130 peer
      - medium

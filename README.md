@@ -56,7 +56,7 @@ Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.t
 
 The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (287 fJ a conversion step at typical).
 
-The whole CI run took 1530 s (25.5 minutes) on 8 cores, under the 30 minutes that the plan allows, with nothing else running on the machine. The run before it, at commit 313894f, failed on one item: signoff took the window bench's residue, which the trim fix had brought from 0.16 to 0.023 mV, for a figure printed without its unit's prefix (failure log). The previous release's clean-clone run took 1418 s (commit b1a2326) and the review's own run of it 2061 s, so a slower machine can take CI past 30 minutes; the trim bench (63 core-minutes) and the model bench (44) remain where time can be won. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and 20 s on the array's configuration; the three planted faults of the converter take another 91 s.
+The whole CI run took 1530 s (25.5 minutes) on 8 cores, under the 30 minutes that the plan allows, with nothing else running on the machine. A last clean-clone run at commit 8d5a11c, after the benches' set-up was shared among them, gave every figure the same in 1433 s. The run before it, at commit 313894f, failed on one item: signoff took the window bench's residue, which the trim fix had brought from 0.16 to 0.023 mV, for a figure printed without its unit's prefix (failure log). The previous release's clean-clone run took 1418 s (commit b1a2326) and the review's own run of it 2061 s, so a slower machine can take CI past 30 minutes; the trim bench (63 core-minutes) and the model bench (44) remain where time can be won. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and 20 s on the array's configuration; the three planted faults of the converter take another 91 s.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
