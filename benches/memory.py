@@ -121,9 +121,7 @@ def main():
         levels = [level * blocks.LSB for level in LEVELS]
         measures = first_strobe_measures()
 
-        decks = {}
-        for prefix, rate in RATES.items():
-            decks[prefix] = (rate, text)
+        decks = {prefix: (rate, text) for prefix, rate in RATES.items()}
         for name, section in DIAGNOSTICS.items():
             lines = section.splitlines()
             diagnostic = (f"\n* DIAGNOSTIC COPY, FEEDS NO ROW: {lines[0]}\n"

@@ -37,8 +37,8 @@ Vt0 trim0 0 {trim0*vdd}
 * In the order of gansa_analog, so that a seed draws the converter's own die.
 Xclock vdd 0 clk clk_latch clk_logic clock_buffer
 Xbias vdd 0 vbp bias
-* decision (the latch's qb) is high when vin is above the threshold.
 Xpre vdd 0 vx refn vbp outp outn preamp
+* decision (the latch's qb) is high when vin is above the threshold.
 Xlatch vdd 0 outp outn clk_latch above decision latch
 Xboot vdd 0 vin start boot bootstrap
 Xdac vdd 0 vin vref start stop b8 0 0 0 0 0 0 0 0 boot track vx y dac
