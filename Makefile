@@ -15,6 +15,7 @@ include design/distortion.mk
 include design/accuracy.mk
 include design/cross_extract.mk
 include design/transitions.mk
+include design/supply.mk
 
 convert: logic layout
 	@echo "Converting ten DC inputs at tt on the transistors with the logic in d_cosim:"
