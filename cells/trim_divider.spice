@@ -2,12 +2,12 @@
 .subckt trim_divider vref vss t1 t2
 
 * STRING
-* 10 uA: 58 kohm, 4.2 kohm, 58 kohm. Nothing but the trim array loads it.
-* The middle length sets the trim step: 10.6 um gave 0.547 mV at tt (mean of six
-* samples), so it was scaled by the wanted 0.6 mV over that.
-XR1 vref t2 vss sky130_fd_pr__res_high_po W=1 L=178 mult=1
-XR2 t2 t1 vss sky130_fd_pr__res_high_po W=1 L=11.8 mult=1
-XR3 t1 vss vss sky130_fd_pr__res_high_po W=1 L=178 mult=1
+* 0.94 uA: 614 kohm, 44.5 kohm, 614 kohm of the 2 kohm/sq poly. Nothing but the trim
+* array loads it. The middle length keeps the tap spacing of the 10 uA string, whose
+* 4.2 kohm had been scaled to 0.6 mV of step at tt from a run of six samples.
+XR1 vref t2 vss sky130_fd_pr__res_xhigh_po W=1 L=290 mult=1
+XR2 t2 t1 vss sky130_fd_pr__res_xhigh_po W=1 L=21 mult=1
+XR3 t1 vss vss sky130_fd_pr__res_xhigh_po W=1 L=290 mult=1
 
 * DECOUPLING
 * 5 pF a tap: a full-code step moves a tap by under 2.5 mV.
