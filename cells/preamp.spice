@@ -1,14 +1,16 @@
 .subckt preamp vdd vss inp inn vbp outp outn
 * INPUT PAIR AND TAIL
-XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=256 L=1 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86 $ 16 bias units: 80 uA at typical, Vdsat 0.08 V at slow
-XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=80 L=0.18 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 14.4 um2 for 1.8 mV offset sigma, L=0.18 for gm/gds near 20
-XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=80 L=0.18 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matched to XPA
-XRA outn vss vss sky130_fd_pr__res_high_po W=1 L=46 $ 15 kohm: output common mode 0.45 to 0.8 V over corners
-XRB outp vss vss sky130_fd_pr__res_high_po W=1 L=46
+* The pair already runs below threshold, where its gm/Id stays near 14/V. It is made
+* long rather than wide, which keeps drain junction off the outputs and raises gm/gds.
+XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 bias units: 23 uA at typical, Vdsat 0.08 V at slow
+XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ 14.4 um2 for 1.8 mV offset sigma
+XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ matched to XPA
+XRA outn vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ 54 kohm: output common mode 0.45 to 0.8 V over corners
+XRB outp vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ width of XRS in the bias, so that the common mode tracks the process
 
 * WELL BIAS
-* The pair well sits one diode drop below vs, about 0.58 V at slow and
-* 0.28 V at fast, so the headroom gain is largest where the tail needs it.
+* The pair well sits one diode drop below vs, about 0.57 V at slow and
+* 0.27 V at fast, so the headroom gain is largest where the tail needs it.
 XWM wb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 uA from the bias line
 XWD wb wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWN nw wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ over ten times the well junction current at 85 C
