@@ -218,6 +218,7 @@ def main():
         "hits_per_code": static["hits_per_code"],
         "fft_length": SINE_SAMPLES,
         "late_decisions": sine_late + ramp_late,
+        "comparator_noise_uv": parameters["comparator_noise_v"] * 1e6,
     }
     if options.noise_free:
         figures["sndr_noise_free_db"] = noise_free["sndr_db"]

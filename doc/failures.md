@@ -178,3 +178,32 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: the clean-clone CI run at commit 313894f ended SIGNOFF FAIL on one item of 28: signoff found the window bench's residue, 0.008 mV at -40 °C and 0.023 mV at 85 °C at slow, so far under the row's 1.17 mV that it took it for a figure printed without its unit's prefix. Every other row was met.
 - Cause: the residue is vx - refn at the bit-8 strobe against its value before the next edge. It was 0.16 mV while refn settled through the trim plates' minimum switches, and with those switches widened refn settles with vx.
 - Fix: the window bench lists residue_mv in as_printed, signoff's key for a figure that is right as printed. The row and its limit are unchanged.
+
+## Wider preamp pair too slow at a third of the current
+
+- Seen: with the tail at 23 µA and the planned pair of 128/0.18, the headroom bench gave an output pole of 2.93 ns at slow and 85 °C against 1.5 ns. The old 80/0.18 pair at the same current gave 2.04 ns.
+- Cause: at 80 µA the pair was already below threshold (Vgs 0.66 V against a Vth of 0.70 V), so its gm/Id of about 14/V could not rise with width. Widening only added drain junction, which was 27 of the 30 fF at each output.
+- Fix: a pair of 60/0.24 at the same 14.4 µm² and loads of W 0.5 µm, which carry about a quarter of the resistor's own capacitance. The pole is 1.39 ns at slow and 85 °C, and the gain rose to 6.3 to 7.6 with the longer channel.
+
+## Preamp output common mode high at fast with narrow loads
+
+- Seen: the output common mode reached 0.81 V at fast and 85 °C once the loads were W 0.5 µm and the bias resistor was still W 1 µm.
+- Cause: the kit's poly width offset moves differently at the two widths between ss and ff, so the bias current and the loads no longer tracked.
+- Fix: the bias's source resistor is W 0.5 µm as well.
+
+## Preamp tail short of its mirror ratio
+
+- Seen: the tail gave 19.2 µA in place of about 23 µA.
+- Cause: the bias's 4 µm mirror device against 8 µm tail fingers, whose narrow-width threshold differs.
+- Fix: the tail is built of 4 µm fingers (nf 20), the mirror device's own width.
+
+## Start-up pull-up outside the model's length bins
+
+- Seen: a pull-up of two pfet_01v8 of L 40 µm stopped ngspice with "could not find a valid modelname".
+- Fix: four devices of L 20 µm in series.
+
+## Decision time sensitive to the preamp's common mode
+
+- Seen: with loads of L 81 µm (output common mode 0.469 V at slow and -40 °C) the comparator took 2.79 to 2.84 ns at slow, and at L 86 µm 3.8 ns.
+- Cause: the latch tail's strobe kicks the preamp outputs up by about 35 mV, and the 54 kΩ loads recover with a 1.3 ns time constant, so a lower common mode leaves the latch's PMOS pair less overdrive at the strobe.
+- Fix: loads of L 79 µm, which put the common mode back at 0.458 V at slow and -40 °C, as before. The comparator bench gives 2.56 and 2.55 ns at slow.
