@@ -1,7 +1,7 @@
 .subckt bias vdd vss vbp
 * CORE
-XP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4/1: Vdsat 0.1 V at 1.2 uA, fingers as wide as the preamp tail's
-XP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1
+XP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4/4 out of weak inversion: the tail copies it within 4 % (one sigma) in place of 13 %
+XP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XP1, fingers as wide as the preamp tail's
 XN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4/4: moderate inversion at 1.2 uA, same area as before for K
 XN2A vbp vbn vs vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of XN1 give K = 4
 XN2B vbp vbn vs vss sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

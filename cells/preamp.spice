@@ -2,7 +2,7 @@
 * INPUT PAIR AND TAIL
 * The pair already runs below threshold, where its gm/Id stays near 14/V. It is made
 * long rather than wide, which keeps drain junction off the outputs and raises gm/gds.
-XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=1 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 bias units: 23 uA at typical, Vdsat 0.08 V at slow
+XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 bias units: 23 uA at typical, Vdsat 0.13 V at slow
 XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ 14.4 um2 for 1.8 mV offset sigma
 XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ matched to XPA
 XRA outn vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ 54 kohm: output common mode 0.45 to 0.8 V over corners
@@ -11,7 +11,7 @@ XRB outp vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ width of XRS in the bias
 * WELL BIAS
 * The pair well sits one diode drop below vs, about 0.57 V at slow and
 * 0.27 V at fast, so the headroom gain is largest where the tail needs it.
-XWM wb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 uA from the bias line
+XWM wb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 uA from the bias line
 XWD wb wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWN nw wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ over ten times the well junction current at 85 C
 XWP nw nw vs nw sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so its drop stays a few hundred mV
