@@ -3,8 +3,8 @@
 * The pair already runs below threshold, where its gm/Id stays near 14/V. It is made
 * long rather than wide, which keeps drain junction off the outputs and raises gm/gds.
 XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 bias units: 23 uA at typical, Vdsat 0.13 V at slow
-XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ 14.4 um2 for 1.8 mV offset sigma
-XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=60 L=0.24 nf=8 ad=8.7 as=10.875 pd=62.32 ps=77.9 $ matched to XPA
+XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=30 L=0.24 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 7.2 um2: about 3 mV offset sigma, a sixth of the trim range; half the Cgs that couples vs into the floating inputs
+XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=30 L=0.24 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to XPA
 XRA outn vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ 54 kohm: output common mode 0.45 to 0.8 V over corners
 XRB outp vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ width of XRS in the bias, so that the common mode tracks the process
 
@@ -15,4 +15,5 @@ XWM wb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 nf=1 ad=0.145 as=0.145 pd=1
 XWD wb wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XWN nw wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ over ten times the well junction current at 85 C
 XWP nw nw vs nw sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so its drop stays a few hundred mV
+XWC nw vs sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ 1 pF: the well follows vs through a full-scale step in place of relaxing through the sink for tens of ns
 .ends preamp

@@ -207,3 +207,18 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: with loads of L 81 µm (output common mode 0.469 V at slow and -40 °C) the comparator took 2.79 to 2.84 ns at slow, and at L 86 µm 3.8 ns.
 - Cause: the latch tail's strobe kicks the preamp outputs up by about 35 mV, and the 54 kΩ loads recover with a 1.3 ns time constant, so a lower common mode leaves the latch's PMOS pair less overdrive at the strobe.
 - Fix: loads of L 79 µm, which put the common mode back at 0.458 V at slow and -40 °C, as before. The comparator bench gives 2.56 and 2.55 ns at slow.
+
+## Latch stalled by the preamp's common mode at slow, sample 8
+
+- Seen: the model bench's comparator deck at slow, sample 8, found no decision 8 ns after the strobe for inputs within about 3 mV of the threshold, so its bisection settled on a half-swing reading and the decision-time measures failed (`signoff sim signoff/gansa.toml model --corner slow`, commit a898c66).
+- Cause: the bias mirror (4/1) and the preamp tail ran in weak inversion at 1.2 µA a branch, where 4 mV of threshold mismatch moves the copied current by 17 %. At sample 8 the tail carried 20.1 µA against 16.2 µA without mismatch, the output common mode rose from 0.458 to 0.571 V, and the latch's PMOS pair at 1.62 V and -40 °C charged its internal nodes over 4 ns. Over 30 seeds at slow the common mode had a sigma of 60 mV (operating-point runs of the bias and preamp).
+- Fix: the mirror devices and the tail's fingers are L 4 µm (W/L 1), out of weak inversion. The same 30 seeds give a sigma of 20 mV and at most 0.501 V, and the model bench at slow ran all ten samples.
+
+## MSB settling lost to the preamp's common source
+
+- Seen: after the preamp was cut to 23 µA, msb_settling read 1.8 to 2.4 mV at fast and up to 2.2 mV at tt and 85 °C, against 1.17 mV (`signoff run signoff/cdac.toml`, and the dac_settling bench at tt, slow and fast).
+- Cause: when a full-scale step throws the pair over, vs and the pair's well move by hundreds of mV and return slowly. The well is driven by a diode from vs and a 0.3 µA sink, so after a fall it relaxes through the sink over tens of ns, and with a third of the pair's current vs itself settles more slowly. refn floats behind the gate of the pair's other side and follows vs and the well through that device's Cgs and Cgb: 3.7 mV over the 12 to 36 ns window at fast, -40 °C.
+- Attempt 1, the well tied to vs: the drift went, but at slow and -40 °C the pair then needed 0.93 V of Vsg, so vs rose to 1.57 V and left the tail 46 mV, in triode.
+- Attempt 2, 7 pF of gate capacitance from vbp to vdd with the well tied: worse, 5.7 mV at slow, for the same lack of headroom.
+- Attempt 3, the well back on its diode with 1 pF from the well to vs: the fall was cured and the rise at 85 °C was not (1.87 mV at fast).
+- Fix: the pair is halved to 30/0.24 (7.2 µm², about 3 mV of offset sigma, a sixth of the trim range), which halves the coupling of vs into the floating inputs, and the 1 pF MIM from the well to vs is kept. msb_settling is at most 0.51 mV at tt, slow and fast at both temperature ends and at 1.62 V, the pole is 0.82 ns at slow and 85 °C and the decision 2.79 ns at worst. A sweep of these variants over the six corner and temperature cases of the dac_settling bench gave the same order of results.
