@@ -159,6 +159,17 @@ foreach section {msb lsb} {
 rect m4 0 [expr {$bar_y - 0.3}] [expr {$bridge_x - 1.95}] [expr {$bar_y + 0.3}]
 port_label vx m4 0 [expr {$bar_y - 0.3}] 0.6 [expr {$bar_y + 0.3}]
 
+# p8 under the bar
+# The tracks under the straps couple p7 to vx by 1.410 fF a unit and p8 by only 1.391 fF,
+# which left the major carry 0.16 to 0.22 LSB light. p8 therefore reaches under the bar on
+# metal2 from its track in each outer column, across the gap between the rows. The pair adds
+# 0.267 fF in the extraction and centres the carry within 0.08 LSB at tt, slow and fast.
+foreach c {1 8} {
+    set xt $track_x(msb,$c,p8)
+    via via1 $xt $bar_y
+    rect m2 [expr {$xt - 0.2}] [expr {$bar_y - 0.65}] [expr {$xt + 5.0}] [expr {$bar_y + 0.65}]
+}
+
 # BRIDGE
 # Mirrored so that its bottom-plate contact faces vx and its top plate faces y.
 place $bridge XCb $bridge_x $bar_y h
