@@ -222,3 +222,11 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Attempt 2, 7 pF of gate capacitance from vbp to vdd with the well tied: worse, 5.7 mV at slow, for the same lack of headroom.
 - Attempt 3, the well back on its diode with 1 pF from the well to vs: the fall was cured and the rise at 85 °C was not (1.87 mV at fast).
 - Fix: the pair is halved to 30/0.24 (7.2 µm², about 3 mV of offset sigma, a sixth of the trim range), which halves the coupling of vs into the floating inputs, and the 1 pF MIM from the well to vs is kept. msb_settling is at most 0.51 mV at tt, slow and fast at both temperature ends and at 1.62 V, the pole is 0.82 ns at slow and 85 °C and the decision 2.79 ns at worst. A sweep of these variants over the six corner and temperature cases of the dac_settling bench gave the same order of results.
+
+## Major carry light by 0.2 LSB
+
+- Seen: once the preamp and bias changed the order of ngspice's mismatch draws, the model bench at tt gave a DNL of -0.485 LSB at code 255 on sample 2, against -0.5 LSB (`signoff sim signoff/gansa.toml model --corner tt`, commit 74d08c3). From the model's weights the major carry was -0.20, -0.22 and -0.16 LSB without mismatch at tt, slow and fast, and a die's mismatch adds about 0.15 LSB (one sigma), so the dnl_low row had stood on the draws.
+- Cause: the coupling to vx beside each MIM, recorded under the bit-7 carry above: 1.391 fF a unit on p8 against 1.410 fF on p7 (`signoff extract`).
+- Attempt 1, a metal4 tab from vx over each p8 unit's bottom plate: the smallest tab that meets the metal4 width rule added 41 aF a unit, 0.66 fF in all, about 2.5 times the need, and moved p6 and p7 by 5 aF a unit.
+- Attempt 2, a metal2 stub of p8 under the vx bar as tall as the bar: 0.144 fF for two stubs, and 0.215 fF at 1.0 µm.
+- Fix: in the two outer core columns, which hold only p8 units, p8's track reaches a 5 µm metal2 stub that fills the 1.3 µm gap under the vx bar. It adds 0.267 fF from p8 to vx and nothing to the other plates. Without mismatch the major carry is +0.003, -0.049 and +0.079 LSB at tt, slow and fast, the bit-7 carry and the seam are unchanged, and over ten samples at slow the worst DNL became -0.440 LSB at code 319 in place of -0.485 LSB at code 255 (`signoff sim signoff/gansa.toml model`, extracted array). DRC and LVS are clean.
