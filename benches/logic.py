@@ -6,8 +6,9 @@ import sys
 import time
 
 RTL = [
+    "rtl/clock_gate.sv",
     "rtl/reset_synchroniser.sv",
-    "rtl/frame_counter.sv",
+    "rtl/frame_sequencer.sv",
     "rtl/sar_register.sv",
     "rtl/output_register.sv",
     "rtl/gansa_logic.sv",

@@ -1,7 +1,7 @@
 Gansa window: MSB plate delay and residue at the bit-8 strobe, 45 % duty, routed logic as the kit's cells
 
 * INCLUDES
-* The logic as the flow routed it, with its clock tree, port buffers and wire loads, built
+* The logic as the flow routed it, with its clock gates, port buffers and wire loads, built
 * by make logic-routed from the same RTL that the other benches run.
 .include ../cells/gansa_analog.spice
 .include ../cells/dac.spice

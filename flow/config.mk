@@ -39,8 +39,9 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
 # HOOKS
 # conb_1 beside some cells breaks npc.2, so it is padded before each legalisation.
+# Before CTS, clock_tree.tcl also takes every clock net out of the clock tree.
 export PRE_DETAIL_PLACE_TCL = $(GANSA_FLOW)/padding.tcl
-export PRE_CTS_TCL = $(GANSA_FLOW)/padding.tcl
+export PRE_CTS_TCL = $(GANSA_FLOW)/clock_tree.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(GANSA_FLOW)/padding.tcl
 export PRE_DETAIL_ROUTE_TCL = $(GANSA_FLOW)/padding.tcl
 export POST_GLOBAL_ROUTE_TCL = $(GANSA_FLOW)/clock.tcl

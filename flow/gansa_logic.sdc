@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y [get_ports clk]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports clk]  ;# the clock buffer's 2/1 um logic stage
 set_driving_cell -lib_cell sky130_fd_sc_hd__nor2_1 -pin Y [get_ports comp]  ;# the latch's NOR
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
 set_load 0.05 [get_ports {start stop sample trim_step}]  ;# up to ten plate decoders
@@ -32,8 +32,8 @@ set_false_path -hold -from [get_ports rst_n]
 
 # PLATE OUTPUTS
 # The plan allows 3 ns from the clock edge to a plate moving. From the clk pin,
-# tree included, the logic gets 2.5 ns of it, because the set flip-flops (start,
-# sample, bit 8) take 1.4 ns to a rising output at the slow view.
+# clock gates included, the logic gets 2.5 ns of it, because the set flip-flops
+# (start, sample) take 1.4 ns to a rising output at the slow view.
 set plate_budget 2.5
 set plates [get_ports {dac_bits[*] start stop sample}]
 set_output_delay -clock clk -max [expr {$period - $plate_budget}] $plates

@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 
 LOGIC_BUILD := build/logic
-LOGIC_RTL := rtl/reset_synchroniser.sv rtl/frame_counter.sv rtl/sar_register.sv \
+LOGIC_RTL := rtl/clock_gate.sv rtl/reset_synchroniser.sv rtl/frame_sequencer.sv rtl/sar_register.sv \
              rtl/output_register.sv rtl/gansa_logic.sv
 LOGIC_PORTS := clk rst_n comp b8 b7 b6 b5 b4 b3 b2 b1 b0 start stop sample trim_step \
                code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
@@ -46,7 +46,7 @@ $(LOGIC_BUILD)/gansa_logic_gates.spice: $(LOGIC_BUILD)/gansa_logic_gates.json to
 	python3 tools/gates_spice.py $< $(LOGIC_KIT_SPICE) $@ --ports "$(LOGIC_PORTS)"
 
 # ROUTED LOGIC
-# The flow's final netlist with its clock tree and port buffers, each net loaded with its
+# The flow's final netlist with its clock gates and port buffers, each net loaded with its
 # routed wire capacitance, for the window bench. The flow bench reruns the same flow.
 LOGIC_FLOW_RESULTS := build/flow/results/sky130hd/gansa_logic/base
 LOGIC_FLOW_SOURCES := flow/harden.py flow/config.mk flow/gansa_logic.sdc $(wildcard flow/*.tcl)

@@ -8,7 +8,8 @@ module output_register (
   output logic       valid
 );
 
-  logic primed;  // one whole frame has run since reset
+  logic primed;    // one whole frame has run since reset
+  logic code_clk;  // one edge a kept frame
 
   // The first frame after reset samples with an uncharged bootstrap capacitor,
   // so its result is dropped and valid stays low until the second frame ends.
@@ -16,13 +17,23 @@ module output_register (
     if (!reset_n) begin
       primed <= 1'b0;
       valid  <= 1'b0;
-      code   <= 9'd0;
     end else begin
       if (load)
         primed <= 1'b1;
       valid <= load && primed;
-      if (load && primed)
-        code <= bits;
     end
+
+  // CODE
+  clock_gate code_gate (
+    .clk       (clk),
+    .enable    (load && primed),
+    .gated_clk (code_clk)
+  );
+
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n)
+      code <= 9'd0;
+    else
+      code <= bits;
 
 endmodule

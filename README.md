@@ -14,7 +14,7 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
                                     │
  clk ─50Ω─ clock buffer ──► PMOS-input StrongARM + SR latch ── comp
                  │                                              │
-                 └──────────► SAR logic (register, frame counter, output register,
+                 └──────────► SAR logic (register, frame sequencer, output register,
  rst_n ─────────────────────► reset synchroniser) ──► code[8:0], valid
 ```
 
@@ -84,6 +84,32 @@ A frame of the whole converter (500 ns, transistors with the logic in d_cosim) t
 
 The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS generators. The MSB section (32 units with vx on top) and the LSB section (16 units with y on top) are each common-centroid in a full ring of dummies, with the bridge between them. vx and y run on metal 4 over their own sections. y stays wholly inside the cell, and vx leaves it on the left, away from y. The LSB plate wires come down under their own section only. The switches sit in rows along the bottom edge with their wells and taps. The bridge was resized from the extraction: Cpy = 31.3 fF and Cxy = 1.23 fF give Cb = 22.0 fF (3 x 3.34 um) by Cb + Cxy = (16 Cu + Cpy) / 15, against one 19.85 fF unit sized for the estimated 10 fF and 2 fF. It is drawn 0.2 fF larger (3 x 3.37 um), which centres the carries of the upper bits over the corners (failure log).
 
+## Logic clocks
+
+About half of the converter's switching current went into the logic's clock, because every flip-flop took every edge and an idle one draws 0.24 µA at 26 MHz. The logic now gives each group of flip-flops only the edges that move it, through the kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`).
+
+| Group | Flip-flops | Edges a frame |
+|---|---|---|
+| START, sample | 2 | 13 |
+| Trim step (falling edge) | 1 | 13 |
+| SAR register, bits 8 to 4 | 5 | 6 (clocks 3 to 7 and 12) |
+| SAR register, bits 3 to 0 and the end flip-flop | 5 | 6 (clocks 7 to 12) |
+| Reset synchroniser, primed, valid, clock 0 | 5 | 2 (clocks 12 and 0), every edge until reset is released |
+| Code | 9 | 1 (clock 12 of a kept frame), behind the previous group's gate |
+
+The frame counter is gone. The SAR register's trial bit times clocks 3 to 12, and the frame sequencer tells clocks 0 to 2 apart with START, sample and the clock 0 flip-flop. The flow builds no clock tree, so the clock pin and each gate drive their flip-flops directly, and the clock buffer's logic stage is 2/1 µm. The supply design bench (`make supply-blocks`, typical, code near a quarter of range) gives 10.23 µA for the blocks that switch, against 17.94 µA before:
+
+| Block | Before (µA) | Now (µA) |
+|---|---|---|
+| Logic | 12.14 | 6.45 |
+| Clock buffer | 3.55 | 1.59 |
+| Latch | 1.34 | 1.30 |
+| Plate drivers and decoders | 0.67 | 0.66 |
+| Bootstrap | 0.12 | 0.12 |
+| Top-plate switch buffer | 0.07 | 0.07 |
+| Trim array drivers | 0.05 | 0.05 |
+| Together | 17.94 | 10.23 |
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, installed on the build machine. `signoff/cdac.toml` holds the drawn array to zero DRC errors, an LVS match and its settling row on the extraction, and checks that its planted layout fault is caught. `signoff/gansa.toml` runs every bench of the converter at the specification's corners, with the array simulated from its extraction, and holds each figure to the specification's limits. It also checks that its three planted faults, in the array's bridge, the latch and the SAR register, are caught. The limits are the locked copies in `signoff/cdac.limits.toml` and `signoff/gansa.limits.toml`. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, with its reason, and CI prints that list.
@@ -96,7 +122,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 |---|---|
 | `make convert` | Builds the logic and the array's layout and converts ten DC inputs at typical on the transistors, printing each frame's ideal code and the converter's code (about 5 minutes of one core) |
 | `make layout` | Draws the capacitor array from `layout/cdac.tcl` in Magic, into `build/gds/cdac.gds` |
-| `make logic-routed` | Runs the OpenROAD flow on the logic and writes its routed netlist, with the clock tree, port buffers and each net's wire capacitance, as kit cells for the window bench (about 2 minutes of one core) |
+| `make logic-routed` | Runs the OpenROAD flow on the logic and writes its routed netlist, with the clock gates, port buffers and each net's wire capacitance, as kit cells for the window bench (about 2 minutes of one core) |
 | `make test` | Python tests, logic tests, planted trim bugs, the layout and the routed logic, then the whole `signoff run` of the array and of the converter |
 | `make crossings` | Runs each block's shortest bench and the converter at the crossings of the ranges, outside CI (about 25 minutes on two cores); the figures are in `doc/crossings.md` |
 | `make distortion` | Runs the design bench of the slow-corner distortion at slow and tt, outside CI |
@@ -108,6 +134,7 @@ Two commands do all the set-up on a fresh machine with the tools below.
 | `make same-die` | The trim search's untrimmed offset beside the model's threshold at tt, two mismatch samples (about 2 minutes on two cores); `doc/transitions.md` |
 | `make datasheet` | Redraws the datasheet's spectrum and linearity plots and prints its table of rows from a finished `make signoff` |
 | `make layout-png` | Redraws `doc/cdac_layout.png` from the GDS with KLayout's Python module (`PYTHON_EXE`) |
+| `make supply-blocks` | Runs the supply bench's frame at typical with every block on its own ammeter and prints each block's average current (about 7 minutes of one core) |
 
 The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, Magic, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with NumPy and the sky130A PDK under `PDK_ROOT`. The datasheet's plots also need matplotlib. `.ci/run` installs the Debian packages that the build uses and NumPy if it is missing, and calls `make test`.
 
@@ -117,14 +144,14 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 |---|---|---|
 | Schematic netlists | `cells/*.spice` | one block a file; `cdac` is the drawn array, `dac` joins it to the plate decoders and carries the estimated vx wire load outside it |
 | Layout | `layout/cdac.tcl` | Magic script of the capacitor array from the kit's generators; GDS and extraction stay in `build/`; DRC, LVS and extraction by `signoff/cdac.toml` |
-| Logic | `rtl/*.sv` | synthesisable; runs in ngspice through d_cosim |
+| Logic | `rtl/*.sv` | synthesisable, with four of the kit's clock gates; runs in ngspice through d_cosim |
 | Gate netlists | `build/logic/gansa_logic_gates.spice`, `build/logic/gansa_logic_routed.spice` | the first built by `make logic` with Yosys onto sky130_fd_sc_hd and simulated on transistors in the supply bench; the second is the flow's routed netlist with its wire capacitance from the SPEF, written by `make logic-routed` for the window bench; both by `tools/gates_spice.py` |
 | Benches | `benches/*.sp`, `benches/*.cir`, `benches/*.py` | plain ngspice decks, the deck fragments of the command benches, and the command benches (model, agreement, seam, residual offset, logic); every converter bench simulates the extracted array. The flow bench's script, `flow/harden.py`, stays beside the flow's configuration |
 | Design benches | `design/*.toml`, `design/*.mk` | crossings, distortion, the transistor sine, the convergence check, the second extraction, the transition levels, the front end's memory and the same-die check, run outside CI |
 | Trim procedure | `tools/trim.py` | production offset trim |
 | Model | `model/*.sv`, `benches/model.py`, `benches/model_blocks.py` | real-number SystemVerilog of the analog part, run with the RTL in Icarus; its parameters come from block runs at the corner and sample |
 | Measurements | `tools/spectrum.py`, `tools/histogram.py`, `tools/records.py` | FFT and SNDR, histogram DNL and INL, with known-answer tests in `tests/test_measure.py` |
-| Logic flow | `flow/` | the stock OpenROAD flow of the synthesised logic on sky130_fd_sc_hd; results in `build/flow/` |
+| Logic flow | `flow/` | the stock OpenROAD flow of the synthesised logic on sky130_fd_sc_hd, without a clock tree; results in `build/flow/` |
 | Datasheet | `doc/datasheet.md` | plots by `tools/datasheet_plots.py`, table by `tools/datasheet_table.py` |
 | Design notes | `doc/accuracy.md`, `doc/cross_extraction.md`, `doc/transitions.md`, `doc/crossings.md`, `doc/failures.md`, `doc/design_review.rst` | convergence check (table by `tools/accuracy_table.py`), second extraction, transition levels with the front end's memory and the same-die check, crossings, failure log, review table |
 
@@ -134,7 +161,7 @@ Every row of both configurations in `signoff/` is met, and so is every design ro
 
 - The trim range is 31 steps each side: 17.9 to 18.2 mV at fast, 18.6 to 18.9 mV at tt and 19.3 to 19.6 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.8 % at fast. It covers the untrimmed offsets seen, 0.12 to 4.18 mV. The step itself is held by the trim_step row.
 - The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps (`signoff extract signoff/gansa.toml cdac` before the track order was changed; with the order as drawn the same extraction sweep puts the bit-7 carry at +0.118 LSB and the bit-8 carry at -0.114 LSB against a 19.85 fF unit). It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
-- The flow's setup slack of 0.165 ns at the slow Liberty view comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start, sample and bit 8 take 1.4 ns to a rising output at that view.
+- The flow's setup slack at the slow Liberty view, 0.353 ns since the logic's clocks were gated (0.165 ns in the CI run above), comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start and sample take 1.4 ns to a rising output at that view. Bit 8 sits behind a clock gate and is stored inverted on a reset flip-flop, which rises 0.5 ns sooner.
 - The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
 - The 2 µm top-plate switches raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows. The sampler bench feeds no row.
 - Magic puts 1.38 to 1.41 fF between the two plates of every MIM unit beside the kit's device. KLayout-PEX's 2.5D engine on the same GDS, with the MIMs left to the kit's model, finds 0.64 to 0.67 fF, so about 0.74 fF a unit (0.83 fF on the bridge) is the device counted a second time by Magic and the rest is wiring. The bridge is sized against Magic's figures on both sides, so the excess largely cancels: the seam is +0.073 LSB on Magic's extraction against +0.032 LSB on KLayout-PEX's at tt (`make cross-extract` at commit 8ea66b3, extracted array). Every bench still simulates Magic's extraction.
