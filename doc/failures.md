@@ -230,3 +230,21 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Attempt 1, a metal4 tab from vx over each p8 unit's bottom plate: the smallest tab that meets the metal4 width rule added 41 aF a unit, 0.66 fF in all, about 2.5 times the need, and moved p6 and p7 by 5 aF a unit.
 - Attempt 2, a metal2 stub of p8 under the vx bar as tall as the bar: 0.144 fF for two stubs, and 0.215 fF at 1.0 µm.
 - Fix: in the two outer core columns, which hold only p8 units, p8's track reaches a 5 µm metal2 stub that fills the 1.3 µm gap under the vx bar. It adds 0.267 fF from p8 to vx and nothing to the other plates. Without mismatch the major carry is +0.003, -0.049 and +0.079 LSB at tt, slow and fast, the bit-7 carry and the seam are unchanged, and over ten samples at slow the worst DNL became -0.440 LSB at code 319 in place of -0.485 LSB at code 255 (`signoff sim signoff/gansa.toml model`, extracted array). DRC and LVS are clean.
+
+## Setup lost to a clock tree under the clock gates
+
+- Seen: once the logic's clocks were gated, the flow bench gave -0.85 ns of setup slack at the slow Liberty view on trim_step, with sample at -0.82 ns and start at -0.73 ns.
+- Cause: CTS took the gates for macro sinks, built a clkbuf_16 tree under each and delayed the ungated flip-flops to match, about 1.43 ns of clock latency.
+- Fix: CTS builds no clock tree (`flow/clock_tree.tcl`), so the clock pin and each gate drive their flip-flops directly. Slack was then +0.075 ns.
+
+## Bit 8 late behind its gate
+
+- Seen: -0.031 ns of setup slack on dac_bits[8] once the flow's clock driving cell followed the smaller clock buffer (inv_2).
+- Cause: bit 8 was a set flip-flop, which takes 1.5 ns to a rising output at the slow view.
+- Fix: bit 8 is stored inverted on a reset flip-flop, about 0.5 ns faster. Setup slack is +0.353 ns at slow and hold slack +0.228 ns at fast (flow bench).
+
+## Clock gate instance named with a keyword
+
+- Seen: read_slang rejected the clock gate wrapper.
+- Cause: the kit cell's instance was named `cell`, a SystemVerilog keyword.
+- Fix: the instance is `integrated`.
