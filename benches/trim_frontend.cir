@@ -1,11 +1,13 @@
 * FRONT END FOR THE TRIM SEARCH
 * Frames of four clocks that end at the bit-8 strobe: clocks 0 and 1 track, sample falls at
 * clock 2, the trim step follows on its falling edge, START falls at clock 3 and the latch
-* decides on the falling edge within clock 3. The decision is read just before the next frame.
+* decides on the falling edge within clock 3. The decision is read just before the next frame,
+* and vx and refn just before the clock starts to fall for the strobe.
 * The plates track one clock less than in the converter, still hundreds of time constants.
 .param period = {1/26e6}
 .param frame_ns = {4e9*period}
 .param decide_ns = {4e9*period - 1}
+.param input_ns = {3.45e9*period - 0.3}
 .param edge = 0.3n
 
 * SUPPLIES AND INPUTS

@@ -16,15 +16,24 @@ class Comparator:
     """Synthetic comparator that reads the pins as the trim array does.
 
     The first frame after a code change is inverted, as if the taps had not
-    recovered, and every decision carries seeded Gaussian noise.
+    recovered, and every decision carries seeded Gaussian noise. With levels, each
+    frame also gives the comparator input, which falls with vin and is FLIP at the
+    threshold, or at the threshold moved by `flip_shift` at codes other than 0.
     """
 
-    def __init__(self, offset, step=0.6 * MV, noise=0.0, seed=1):
+    SLOPE = -0.78
+    FLIP = -0.35 * MV
+
+    def __init__(self, offset, step=0.6 * MV, noise=0.0, seed=1, levels=False, flip_shift=0.0):
         self.offset = offset
         self.step = step
         self.noise = noise
         self.random = random.Random(seed)
         self.pins = (0, 0, 0, 0, 0, 0)
+        self.read_levels = levels
+        self.flip_shift = flip_shift
+        self.levels = []
+        self.count = 0  # frames run
 
     def threshold(self, pins):
         magnitude = pins[0] + 2 * pins[1] + 4 * pins[2] + 8 * pins[3] + 16 * pins[4]
@@ -34,10 +43,15 @@ class Comparator:
     def frames(self, vin, pins, count):
         changed = pins != self.pins
         self.pins = pins
+        self.count += count
         decisions = []
         for frame in range(count):
             high = vin > self.threshold(pins) + self.random.gauss(0, self.noise)
             decisions.append(not high if changed and frame == 0 else high)
+        if self.read_levels:
+            shift = self.flip_shift if any(pins[:5]) else 0.0
+            level = self.FLIP + self.SLOPE * (vin - self.threshold(pins) - shift)
+            self.levels = [level] * count
         return decisions
 
 
@@ -92,6 +106,50 @@ class DecideTest(unittest.TestCase):
             with self.assertRaises(trim.TrimError, msg=frames):
                 trim.decide(Scripted(frames), trim.VCOM, 0, 1)
 
+    def test_new_transient_drops_nothing(self):
+        frontend = Scripted([False])
+        frontend.fresh = True
+        self.assertFalse(trim.decide(frontend, trim.VCOM, 5, 1))
+
+
+# ONE CONDITION
+
+class ConditionTest(unittest.TestCase):
+    def test_decision_read_once(self):
+        comparator = Comparator(2.0 * MV)
+        condition = trim.Condition(comparator)
+        first = condition.decide(trim.VCOM + MV, 0)
+        count = comparator.count
+        self.assertEqual(condition.decide(trim.VCOM + MV, 0), first)
+        self.assertEqual(comparator.count, count)
+
+    def test_known_decisions_close_the_bracket(self):
+        comparator = Comparator(2.0 * MV)
+        condition = trim.Condition(comparator)
+        measured = condition.offset(0, 0.0, trim.WIDE_BRACKET, trim.RESOLUTION / 8)
+        count = comparator.count
+        again = condition.offset(0, 0.0, trim.NARROW_BRACKET)
+        self.assertEqual(comparator.count, count)
+        self.assertAlmostEqual(again, measured, delta=trim.RESOLUTION / 16)
+
+    def test_contradiction_raises(self):
+        frontend = Scripted([True], [False])
+        frontend.fresh = True
+        condition = trim.Condition(frontend)
+        self.assertTrue(condition.decide(trim.VCOM, 0))
+        self.assertFalse(condition.decide(trim.VCOM + MV, 0))
+        with self.assertRaises(trim.TrimError):
+            condition.offset(0)
+
+    def test_prediction(self):
+        comparator = Comparator(3.3 * MV, levels=True)
+        condition = trim.Condition(comparator)
+        condition.offset(0, 0.0, trim.WIDE_BRACKET, trim.RESOLUTION / 8)
+        condition.decide(trim.VCOM, -4)
+        self.assertAlmostEqual(condition.predict(-4) - trim.VCOM, 0.9 * MV,
+                               delta=trim.RESOLUTION / 16)
+        self.assertAlmostEqual(condition.step(3.3 * MV), 0.6 * MV, delta=trim.RESOLUTION / 64)
+
 
 # CODE SEARCH
 
@@ -100,19 +158,31 @@ class SearchTest(unittest.TestCase):
         # offset in mV: code that leaves the threshold on its own side, within a step
         cases = [(7.5, -12), (-7.5, 12), (4.05, -6), (-11.1, 18), (16.5, -27),
                  (-2.1, 3), (0.3, 0), (-0.3, 0), (25.0, -31), (-25.0, 31)]
-        for offset, code in cases:
-            self.assertEqual(trim.search_code(Comparator(offset * MV)), code, offset)
+        for levels in (False, True):
+            for offset, code in cases:
+                result = trim.run_trim(Comparator(offset * MV, levels=levels))
+                self.assertEqual(result.code, code, (offset, levels))
 
     def test_other_step(self):
-        for offset, code in [(5.0, -11), (-5.0, 11)]:
-            comparator = Comparator(offset * MV, step=0.45 * MV)
-            self.assertEqual(trim.search_code(comparator), code, offset)
+        for levels in (False, True):
+            for offset, code in [(5.0, -11), (-5.0, 11), (14.0, -31), (-1.0, 2)]:
+                comparator = Comparator(offset * MV, step=0.45 * MV, levels=levels)
+                self.assertEqual(trim.run_trim(comparator).code, code, (offset, levels))
 
     def test_noise_with_votes(self):
         for seed in range(1, 6):
             for offset, code in [(7.5, -12), (-9.3, 15)]:
                 comparator = Comparator(offset * MV, noise=0.15 * MV, seed=seed)
-                self.assertEqual(trim.search_code(comparator, votes=9), code)
+                self.assertEqual(trim.run_trim(comparator, votes=9).code, code)
+
+    def test_search_ends_on_its_code(self):
+        for offset in (7.5, -9.3, 1.3, 25.0):
+            comparator = Comparator(offset * MV, levels=True)
+            condition = trim.Condition(comparator)
+            high = condition.decide(trim.VCOM, 0)
+            untrimmed = condition.offset(0, 0.0, trim.WIDE_BRACKET, trim.RESOLUTION / 8)
+            code = trim.trim_code(condition, untrimmed, high)
+            self.assertEqual(trim.code_to_pins(code), comparator.pins, offset)
 
 
 # OFFSET AND STEP
@@ -158,11 +228,33 @@ class OffsetTest(unittest.TestCase):
 
     def test_fine_step(self):
         # offsets read to an eighth of the resolution give the step about eight times finer
-        for offset, step, code in [(3.3, 0.45, -7), (-1.1, 0.71, 1), (-14.0, 0.52, 26)]:
-            result = trim.run_trim(Comparator(offset * MV, step=step * MV), 1, trim.RESOLUTION / 8)
-            self.assertEqual(result.code, code, offset)
-            self.assertAlmostEqual(result.step / MV, step, delta=0.002, msg=offset)
-            self.assertAlmostEqual(result.untrimmed / MV, offset, delta=0.008, msg=offset)
+        for levels in (False, True):
+            for offset, step, code in [(3.3, 0.45, -7), (-1.1, 0.71, 1), (-14.0, 0.52, 26)]:
+                comparator = Comparator(offset * MV, step=step * MV, levels=levels)
+                result = trim.run_trim(comparator, 1, trim.RESOLUTION / 8)
+                self.assertEqual(result.code, code, offset)
+                self.assertAlmostEqual(result.step / MV, step, delta=0.002, msg=offset)
+                self.assertAlmostEqual(result.untrimmed / MV, offset, delta=0.008, msg=offset)
+
+    def test_predicted_flip_off(self):
+        # the comparator flips 40 uV away at other codes: the bracket widens and still holds
+        for offset, step, code in [(3.3, 0.45, -7), (-14.0, 0.52, 26), (0.2, 0.6, 0)]:
+            for shift in (-0.04 * MV, 0.04 * MV):
+                comparator = Comparator(offset * MV, step=step * MV, levels=True,
+                                        flip_shift=shift)
+                result = trim.run_trim(comparator, 1, trim.RESOLUTION / 8)
+                self.assertEqual(result.code, code, offset)
+                self.assertAlmostEqual(result.step / MV, step, delta=0.002, msg=offset)
+
+    def test_levels_save_frames(self):
+        for offset, step in [(3.3, 0.45), (-1.1, 0.71), (-14.0, 0.52), (0.2, 0.6)]:
+            counts = []
+            for levels in (False, True):
+                comparator = Comparator(offset * MV, step=step * MV, levels=levels)
+                trim.run_trim(comparator, 1, trim.RESOLUTION / 8)
+                counts.append(comparator.count)
+            self.assertLess(counts[1], counts[0], offset)
+            self.assertLessEqual(counts[1], 26, offset)
 
 
 # WORST CASE
@@ -275,35 +367,51 @@ class ParseTest(unittest.TestCase):
         with self.assertRaises(trim.TrimError):
             trim.parse_decisions("", 2)
 
+    def test_levels(self):
+        text = "trim_vx_0 = 6.01e-01\ntrim_refn_0 = 6.0e-01\ntrim_vx_1 = 5.99e-01\ntrim_refn_1 = 6.0e-01\n"
+        levels = trim.parse_levels(text, 2)
+        self.assertAlmostEqual(levels[0], 1e-3, delta=1e-12)
+        self.assertAlmostEqual(levels[1], -1e-3, delta=1e-12)
+        for bad in (text.replace("trim_refn_1 = 6.0e-01\n", ""), text.replace("5.99e-01", "nan")):
+            with self.assertRaises(trim.TrimError):
+                trim.parse_levels(bad, 2)
+
 
 class FrontendTest(unittest.TestCase):
     def frontend(self, mode):
         script = os.path.join(CASES, "trim_fake_ngspice.py")
         return trim.SpiceFrontend("trim.cir", command=[sys.executable, script, mode])
 
-    def test_search_through_pipe(self):
+    def test_timing_through_pipe(self):
         with self.frontend("comparator") as frontend:
             self.assertEqual(frontend.frame_ns, 192.3077)
-            self.assertEqual(trim.search_code(frontend), -7)
+            self.assertEqual(frontend.input_ns, 132.5)
+            self.assertTrue(frontend.fresh)
 
     def test_trim_through_pipe(self):
         # bisection steps continue the transient, and a code change drops its first frame
         with self.frontend("comparator") as frontend:
             result = trim.run_trim(frontend, 1, trim.RESOLUTION / 8)
+            self.assertFalse(frontend.fresh)
         self.assertEqual(result.code, -7)
         self.assertAlmostEqual(result.untrimmed / MV, 4.5, delta=0.008)
         self.assertAlmostEqual(result.step / MV, 0.6, delta=0.002)
         self.assertAlmostEqual(result.trimmed / MV, 0.3, delta=0.06)
 
+    def test_levels_through_pipe(self):
+        with self.frontend("comparator") as frontend:
+            trim.decide(frontend, trim.VCOM + 5.0 * MV, 0)
+            self.assertAlmostEqual(frontend.levels[0], -0.35 * MV - 0.78 * 0.5 * MV, delta=1e-9)
+
     def test_truncated_run_raises(self):
         with self.frontend("truncated") as frontend:
             with self.assertRaises(trim.TrimError):
-                trim.search_code(frontend)
+                trim.run_trim(frontend)
 
     def test_garbled_run_raises(self):
         with self.frontend("garbled") as frontend:
             with self.assertRaises(trim.TrimError):
-                trim.search_code(frontend)
+                trim.run_trim(frontend)
 
 
 if __name__ == "__main__":

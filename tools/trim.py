@@ -12,13 +12,14 @@ VCOM = VREF / 2
 LSB = VREF / 512
 CODE_LIMIT = 31
 MAGNITUDE_BITS = 5
-STEP_GUESS = 0.6e-3  # only centres the first bracket of a bisection
+STEP_GUESS = 0.6e-3  # only orders the first trials, until a frame at a code gives the step
 RESOLUTION = 0.05 * LSB
 WIDE_BRACKET = 3 * LSB
 NARROW_BRACKET = 0.75 * LSB  # the trim leaves about half a step, and drift has stayed under 0.6 LSB
 STEP_BRACKET = LSB  # about 16 steps of 10 % error
 STEP_MIN_CODE = 8
 STEP_CODE = 16
+SLOPE_SPAN = 0.5 * LSB  # least spread of vin at one code for the slope of the comparator input
 
 # Without a maximum step ngspice limits its step to the print step of 0.1 ns,
 # which made a trial five times slower.
@@ -58,9 +59,10 @@ def decide(frontend, vin, code, votes=1):
     if votes < 1 or votes % 2 == 0:
         raise ValueError(f"votes must be a positive odd count, not {votes}")
     # The first frame after a code change is dropped, because the taps are still
-    # recovering in it. A change of vin alone needs no such frame.
+    # recovering in it. A change of vin alone needs no such frame, and neither does a
+    # new transient, which starts with the pins at their levels.
     pins = code_to_pins(code)
-    changed = pins != getattr(frontend, "pins", None)
+    changed = pins != getattr(frontend, "pins", None) and not getattr(frontend, "fresh", False)
     count = votes + 1 if changed else votes
     decisions = list(frontend.frames(vin, pins, count))
     if len(decisions) != count:
@@ -71,61 +73,153 @@ def decide(frontend, vin, code, votes=1):
     return 2 * sum(decisions[count - votes:]) > votes
 
 
-# CODE SEARCH
+# ONE CONDITION
 
-def search_code(frontend, votes=1):
-    """Signed code with vin at Vcom, sign first, then the magnitude from its MSB."""
-    untrimmed_high = decide(frontend, VCOM, 0, votes)
+class Condition:
+    """Decisions read on one front end at one condition, kept by code and vin so that
+    none is read twice, and the comparator input (vx - refn before the strobe) of each
+    frame read.
 
-    # A high decision at Vcom means the threshold is low, so the code must raise it.
-    sign = 1 if untrimmed_high else -1
+    At a code the input is linear in vin, and the comparator flips at nearly the same
+    input at every code, so once one threshold is known, a frame at another code
+    predicts that code's threshold. A prediction only centres a bracket, and the
+    offset is still bisected from decisions on both sides.
+    """
 
-    magnitude = 0
-    for bit in reversed(range(MAGNITUDE_BITS)):
-        trial = magnitude | (1 << bit)
-        if decide(frontend, VCOM, sign * trial, votes) == untrimmed_high:
-            magnitude = trial
-    return sign * magnitude
+    def __init__(self, frontend, votes=1):
+        self.frontend = frontend
+        self.votes = votes
+        self.decisions = {}  # code: {vin: decision}
+        self.readings = []  # (code, vin, comparator input) of each frame read
+        self.flip_level = None  # comparator input at the last threshold found
 
+    def decide(self, vin, code):
+        known = self.decisions.setdefault(code, {})
+        if vin not in known:
+            known[vin] = decide(self.frontend, vin, code, self.votes)
+            levels = getattr(self.frontend, "levels", None)
+            if levels:
+                self.readings.append((code, vin, levels[-1]))
+        return known[vin]
 
-# OFFSET
+    def bounds(self, code):
+        """Highest vin decided low and lowest vin decided high at a code, or None."""
+        known = self.decisions.get(code, {})
+        below = [vin for vin, high in known.items() if not high]
+        above = [vin for vin, high in known.items() if high]
+        return max(below, default=None), min(above, default=None)
+
+    def slope(self):
+        """Comparator input against vin, from the two frames furthest apart at one code."""
+        spread = {}
+        for code, vin, level in self.readings:
+            low, high = spread.get(code, ((vin, level), (vin, level)))
+            spread[code] = (min(low, (vin, level)), max(high, (vin, level)))
+        best = None
+        for (low_vin, low_level), (high_vin, high_level) in spread.values():
+            span = high_vin - low_vin
+            if span >= SLOPE_SPAN and (best is None or span > best[0]):
+                best = (span, (high_level - low_level) / span)
+        return best[1] if best else None
+
+    def latest(self, code):
+        """Vin and comparator input of the latest frame read at a code, or None."""
+        for trial, vin, level in reversed(self.readings):
+            if trial == code:
+                return vin, level
+        return None
+
+    def predict(self, code):
+        """Vin at which the comparator should flip at a code, from its latest frame."""
+        slope = self.slope()
+        latest = self.latest(code)
+        if self.flip_level is None or not slope or latest is None:
+            return None
+        vin, level = latest
+        predicted = vin + (self.flip_level - level) / slope
+        return predicted if 0 < predicted < VREF else None
+
+    def step(self, untrimmed):
+        """Trim step predicted by the latest frame at a code other than 0, else the guess."""
+        for code, _, _ in reversed(self.readings):
+            predicted = self.predict(code) if code else None
+            if predicted is not None:
+                return (predicted - VCOM - untrimmed) / code
+        return STEP_GUESS
+
+    def offset(self, code, guess=0.0, half_span=WIDE_BRACKET, resolution=RESOLUTION):
+        """Threshold minus Vcom at a code, bisected on vin to `resolution`.
+
+        Once a threshold is known here, the bracket is the prediction plus or minus
+        `resolution`, after a first frame at the guess if the code has none yet.
+        """
+        if self.flip_level is not None:
+            if self.latest(code) is None:
+                self.decide(VCOM + guess, code)
+            predicted = self.predict(code)
+            if predicted is not None:
+                guess, half_span = predicted - VCOM, resolution
+        low, high = self.bisect(code, VCOM + guess, half_span, resolution)
+
+        threshold = (low + high) / 2
+        slope = self.slope()
+        latest = self.latest(code)
+        if slope and latest is not None:
+            vin, level = latest
+            self.flip_level = level + slope * (threshold - vin)
+        return threshold - VCOM
+
+    def bisect(self, code, centre, half_span, resolution):
+        """Ends of the last bracket, decided low and high, at most `resolution` apart."""
+        low, high = centre - half_span, centre + half_span
+        while True:
+            # KNOWN DECISIONS
+            # A decision already read at the code moves an end onto it, and the bracket
+            # past it where the bracket misses the threshold that they leave.
+            below, above = self.bounds(code)
+            if below is not None and above is not None and below >= above:
+                raise TrimError(f"decisions at code {code} contradict each other")
+            if above is not None and low >= above:
+                low, high = above - 2 * half_span, above
+            elif below is not None and high <= below:
+                low, high = below, below + 2 * half_span
+            low_seen = below is not None and below >= low
+            high_seen = above is not None and above <= high
+            if low_seen:
+                low = below
+            if high_seen:
+                high = above
+            if low < 0 or high > VREF:
+                raise TrimError(f"no threshold within the input range at code {code}")
+
+            # BISECT
+            while high - low > resolution:
+                middle = (low + high) / 2
+                if self.decide(middle, code):
+                    high, high_seen = middle, True
+                else:
+                    low, low_seen = middle, True
+
+            # WIDEN
+            # An end that was never decided on may hide a threshold outside the bracket.
+            width = 4 * half_span
+            if not low_seen:
+                if self.decide(low, code):
+                    high, low = low, low - width
+                    half_span *= 2
+                    continue
+            if not high_seen:
+                if not self.decide(high, code):
+                    low, high = high, high + width
+                    half_span *= 2
+                    continue
+            return low, high
+
 
 def measure_offset(frontend, code, votes=1, guess=0.0, half_span=WIDE_BRACKET,
                    resolution=RESOLUTION):
     """Threshold minus Vcom at a code, bisected on vin to `resolution`."""
-    low = VCOM + guess - half_span
-    high = VCOM + guess + half_span
-    low_seen = high_seen = False
-    while True:
-        if low < 0 or high > VREF:
-            raise TrimError(f"no threshold within the input range at code {code}")
-
-        # BISECT
-        while high - low > resolution:
-            middle = (low + high) / 2
-            if decide(frontend, middle, code, votes):
-                high, high_seen = middle, True
-            else:
-                low, low_seen = middle, True
-
-        # WIDEN
-        # An end that was never decided on may hide a threshold outside the bracket.
-        width = 4 * half_span
-        if not low_seen:
-            if decide(frontend, low, code, votes):
-                high, high_seen = low, True
-                low -= width
-                half_span *= 2
-                continue
-            low_seen = True
-        if not high_seen:
-            if not decide(frontend, high, code, votes):
-                low, low_seen = high, True
-                high += width
-                half_span *= 2
-                continue
-            high_seen = True
-        return (low + high) / 2 - VCOM
+    return Condition(frontend, votes).offset(code, guess, half_span, resolution)
 
 
 def worst(offsets):
@@ -154,26 +248,61 @@ class TrimResult:
         return worst([self.trimmed, *self.checks.values()])
 
 
+def trim_code(condition, untrimmed, untrimmed_high):
+    """Largest magnitude whose decision at Vcom is still the untrimmed one, signed to move
+    the threshold towards Vcom.
+
+    With a monotonic trim this is the code that a bisection of the magnitude finds. The
+    step that the frames read so far give predicts it, and the magnitude above is read
+    first, so that mostly two codes are read and the last one is the code returned.
+    """
+    sign = 1 if untrimmed_high else -1
+    kept, flipped = 0, CODE_LIMIT + 1  # magnitudes known to keep and to flip the decision
+    while flipped - kept > 1:
+        step = condition.step(untrimmed)
+        if step > 0:
+            magnitude = min(max(math.floor(abs(untrimmed) / step), kept), flipped - 1)
+        else:
+            magnitude = (kept + flipped) // 2
+        for trial in (magnitude + 1, magnitude):
+            if kept < trial < flipped:
+                if condition.decide(VCOM, sign * trial) == untrimmed_high:
+                    kept = trial
+                else:
+                    flipped = trial
+    return sign * kept
+
+
 def run_trim(frontend, votes=1, step_resolution=RESOLUTION):
     """The step comes from two offsets, each read to `step_resolution`, so it is read to about
     a sixteenth of that."""
-    code = search_code(frontend, votes)
+    condition = Condition(frontend, votes)
 
-    # The search leaves the untrimmed offset within about a step of -code steps, so a
-    # narrower bracket than a blind one serves, and it widens itself if it misses.
-    untrimmed = measure_offset(frontend, 0, votes, -code * STEP_GUESS, STEP_BRACKET,
-                               step_resolution)
+    # UNTRIMMED OFFSET
+    # Read first and blind, at 1, 2, 4 ... LSB from Vcom on the side that the decision at
+    # Vcom gives, until the decision turns. The threshold found lets one frame at each
+    # later code predict that code's threshold.
+    untrimmed_high = condition.decide(VCOM, 0)
+    direction = -1 if untrimmed_high else 1
+    kept, distance = 0.0, LSB
+    while condition.decide(VCOM + direction * distance, 0) == untrimmed_high:
+        kept, distance = distance, 2 * distance
+        if not 0 < VCOM + direction * distance < VREF:
+            raise TrimError("no threshold within the input range at code 0")
+    untrimmed = condition.offset(0, direction * (kept + distance) / 2, (distance - kept) / 2,
+                                 step_resolution)
+    code = trim_code(condition, untrimmed, untrimmed_high)
 
     # STEP
     # A small code gives a coarse step, so the offset at 16 is measured for it.
     if abs(code) >= STEP_MIN_CODE:
-        trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET, step_resolution)
+        trimmed = condition.offset(code, 0.0, NARROW_BRACKET, step_resolution)
         other, other_offset = code, trimmed
     else:
-        trimmed = measure_offset(frontend, code, votes, 0.0, NARROW_BRACKET)
+        trimmed = condition.offset(code, 0.0, NARROW_BRACKET)
         other = STEP_CODE if code >= 0 else -STEP_CODE
-        other_offset = measure_offset(frontend, other, votes, untrimmed + other * STEP_GUESS,
-                                      STEP_BRACKET, step_resolution)
+        guess = untrimmed + other * condition.step(untrimmed)
+        other_offset = condition.offset(other, guess, STEP_BRACKET, step_resolution)
     step = (other_offset - untrimmed) / other
 
     return TrimResult(code, untrimmed, step, trimmed)
@@ -213,13 +342,11 @@ def check_transcript(text):
     return lines
 
 
-def parse_decisions(text, count):
-    """Decisions of `count` frames from the transcript of one trial."""
-    lines = check_transcript(text)
-
+def printed_values(text, names):
+    """Values printed as `name = number`, for the names that the pattern `names` matches."""
+    pattern = re.compile(rf"^\s*({names})\s*=\s*(\S+)")
     values = {}
-    pattern = re.compile(r"^\s*(trim_(?:decision|supply)_\d+)\s*=\s*(\S+)")
-    for line in lines:
+    for line in check_transcript(text):
         match = pattern.match(line)
         if not match:
             continue
@@ -230,7 +357,12 @@ def parse_decisions(text, count):
             values[name] = float(number)
         except ValueError:
             raise TrimError(f"unreadable value {number!r} for {name}") from None
+    return values
 
+
+def parse_decisions(text, count):
+    """Decisions of `count` frames from the transcript of one trial."""
+    values = printed_values(text, r"trim_(?:decision|supply)_\d+")
     decisions = []
     for frame in range(count):
         decision = values.get(f"trim_decision_{frame}")
@@ -245,6 +377,21 @@ def parse_decisions(text, count):
     return decisions
 
 
+def parse_levels(text, count):
+    """Comparator input, vx - refn before the strobe, of `count` frames."""
+    values = printed_values(text, r"trim_(?:vx|refn)_\d+")
+    levels = []
+    for frame in range(count):
+        vx = values.get(f"trim_vx_{frame}")
+        refn = values.get(f"trim_refn_{frame}")
+        if vx is None or refn is None:
+            raise TrimError(f"no comparator input printed for frame {frame}")
+        if not (math.isfinite(vx) and math.isfinite(refn)):
+            raise TrimError(f"frame {frame}: vx {vx} V and refn {refn} V")
+        levels.append(vx - refn)
+    return levels
+
+
 # NGSPICE FRONT END
 
 class SpiceFrontend:
@@ -254,8 +401,10 @@ class SpiceFrontend:
     trial at one condition sees the same devices. A trial continues the transient
     of the last one: the input and pin sources are altered at the end of a frame
     and the run resumes, so that a bisection step costs one frame. A new transient
-    starts from the operating point with the bootstrap uncharged, so its first
-    frame is run and never read.
+    starts from the operating point with the input and pins at their levels, and
+    its first frame is read. There the comparator input before the strobe came
+    within 20 uV of its value six frames later, and in the first frame after a
+    change of 16 codes, which is dropped, 45 uV.
     """
 
     def __init__(self, deck, log=None, command=None):
@@ -270,12 +419,16 @@ class SpiceFrontend:
             check_transcript(self.send(["set num_threads=1"]))
             self.frame_ns = self.read_value("@rtrim_frame[resistance]")
             self.decide_ns = self.read_value("@rtrim_decide[resistance]")
+            self.input_ns = self.read_value("@rtrim_input[resistance]")
             self.supply = self.read_value("@rtrim_supply[resistance]")
             if not 0 < self.decide_ns < self.frame_ns - STOP_AFTER_NS:
                 raise TrimError(f"decide_ns {self.decide_ns} is not within frame_ns {self.frame_ns}")
+            if not 0 < self.input_ns < self.decide_ns:
+                raise TrimError(f"input_ns {self.input_ns} is not before decide_ns {self.decide_ns}")
             self.pins = None
             self.sources = {}
             self.next_frame = None
+            self.levels = []
         except BaseException:
             self.close()
             raise
@@ -315,11 +468,16 @@ class SpiceFrontend:
         except (AttributeError, ValueError):
             raise TrimError(f"could not read {vector} from the deck") from None
 
+    @property
+    def fresh(self):
+        """True when the next trial starts a new transient."""
+        return self.next_frame is None
+
     def frames(self, vin, pins, count):
         sources = {"Vin": vin}
         sources.update({f"Vt{index}": level * self.supply for index, level in enumerate(pins)})
         fresh = self.next_frame is None or self.next_frame + count > RUN_FRAMES
-        first = 1 if fresh else self.next_frame
+        first = 0 if fresh else self.next_frame
         last = first + count - 1
         stop = last * self.frame_ns + self.decide_ns + STOP_AFTER_NS
         if fresh:
@@ -336,10 +494,15 @@ class SpiceFrontend:
             at = (frame * self.frame_ns + self.decide_ns) * 1e-9
             commands.append(f"meas tran trim_decision_{index} find v(decision) at={at:.9g}")
             commands.append(f"meas tran trim_supply_{index} find v(vdd) at={at:.9g}")
+            at = (frame * self.frame_ns + self.input_ns) * 1e-9
+            commands.append(f"meas tran trim_vx_{index} find v(vx) at={at:.9g}")
+            commands.append(f"meas tran trim_refn_{index} find v(refn) at={at:.9g}")
 
         # A failed trial leaves the transient in an unknown state, so the next one starts afresh.
         self.next_frame = None
-        decisions = parse_decisions(self.send(commands), count)
+        text = self.send(commands)
+        decisions = parse_decisions(text, count)
+        self.levels = parse_levels(text, count)
         self.pins, self.sources, self.next_frame = pins, sources, last + 1
         return decisions
 
@@ -396,8 +559,9 @@ def write_deck(path, title, includes):
         "* Frame timing and supply, read back from these resistors",
         "Rtrim_frame trim_frame 0 {frame_ns}",
         "Rtrim_decide trim_decide 0 {decide_ns}",
+        "Rtrim_input trim_input 0 {input_ns}",
         "Rtrim_supply trim_supply 0 {vdd}",
-        ".save v(decision) v(vdd)",
+        ".save v(decision) v(vdd) v(vx) v(refn)",
         ".end",
     ]
     with open(path, "w") as handle:

@@ -3,20 +3,23 @@ import re
 import sys
 
 # Stands in for `ngspice -p` on the trim deck. The threshold is Vcom + 4.5 mV
-# + 0.6 mV a code count, so the search must end at -7. The first frame of every
-# transient and the first frame after the trim pins change are inverted, as a
-# start-up frame and a frame of recovering taps would be.
+# + 0.6 mV a code count, so the search must end at -7. The first frame after the
+# trim pins change in a running transient is inverted, as a frame of recovering
+# taps would be. vx - refn falls with vin and is FLIP at the threshold.
 OFFSET = 4.5e-3
 STEP = 0.6e-3
+FLIP = -0.35e-3
+SLOPE = -0.78
 FRAME_NS = 192.3077
 DECIDE_NS = 152.8462
+INPUT_NS = 132.5
 SUPPLY = 1.8
 
 mode = sys.argv[1]
 params = {"vin_level": 0.6}
 runs = 0
 stopped_ns = 0.0  # where the last run stopped
-changed_frame = 0  # first frame with the present pins
+changed_frame = None  # first frame with the present pins, where they changed in a run
 
 
 def threshold():
@@ -36,6 +39,8 @@ for line in sys.stdin:
         print(f"@rtrim_frame[resistance] = {FRAME_NS:e}", flush=True)
     elif command == "print @rtrim_decide[resistance]":
         print(f"@rtrim_decide[resistance] = {DECIDE_NS:e}", flush=True)
+    elif command == "print @rtrim_input[resistance]":
+        print(f"@rtrim_input[resistance] = {INPUT_NS:e}", flush=True)
     elif command == "print @rtrim_supply[resistance]":
         print(f"@rtrim_supply[resistance] = {SUPPLY:e}", flush=True)
     elif command.startswith("alterparam "):
@@ -52,7 +57,7 @@ for line in sys.stdin:
         stopped_ns = float(command.split()[-1].rstrip("n"))
     elif command.startswith("tran ") or command == "resume":
         if command.startswith("tran "):
-            changed_frame = 0
+            changed_frame = None
         runs += 1
         if mode == "truncated" and runs == 3:
             print("No. of Data Rows : 412", flush=True)
@@ -62,9 +67,13 @@ for line in sys.stdin:
         frame = math.floor(float(command.split("at=")[1]) * 1e9 / FRAME_NS)
         if name.startswith("trim_supply"):
             value = 1.8
+        elif name.startswith("trim_vx"):
+            value = 0.6 + FLIP + SLOPE * (params["vin_level"] - threshold())
+        elif name.startswith("trim_refn"):
+            value = 0.6
         else:
             high = params["vin_level"] > threshold()
-            if frame == 0 or frame == changed_frame:
+            if frame == changed_frame:
                 high = not high
             value = 1.8 if high else 0.0
             if mode == "garbled" and runs == 3:
