@@ -55,6 +55,14 @@ FAR = 20e-3                # the first strobe's input, on the other side
 BISECTIONS = 12            # 40 mV down to 10 uV
 NOISE_FROM = 1e3
 NOISE_TO = 1e11
+DECISION_READ = 1.5 * PERIOD + 8e-9  # after the second strobe
+
+# TIME STEPS
+# The front end idles at its maximum step for most of each frame, so the step is 1 ns
+# there. The comparator keeps the 10 ps print step as its maximum, because 20 ps moved its
+# threshold by four bisection steps at fast, and its runs stop just after the decision.
+FRONTEND_MAX_STEP = 1e-9
+COMPARATOR_STOP = DECISION_READ + 0.5e-9
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 FAILURES = re.compile(r"(^\s*error|timestep too small|singular matrix|aborted|"
@@ -195,7 +203,7 @@ def frontend_deck(path, includes, fragment):
         deck.write(tolerance_override("block_reltol"))
         deck.write(".control\nset num_threads=1\n")
         deck.write("save vx refn vref vcom\n")
-        deck.write(f"tran 0.1n {stop_time:.6e} 0 0.5n\n")
+        deck.write(f"tran 0.1n {stop_time:.6e} 0 {FRONTEND_MAX_STEP:.6e}\n")
         for name, time in reads:
             deck.write(f"meas tran {name}_x find v(vx) at={time:.6e}\n")
             deck.write(f"meas tran {name}_r find v(refn) at={time:.6e}\n")
@@ -331,7 +339,7 @@ def frontend_figures(values, frames, pairs, temperature):
 
 # COMPARATOR
 
-def comparator_control(decision_read):
+def comparator_control():
     """Control block: threshold by bisection, then decision times and the preamp's noise.
 
     Vectors belong to the plot of the analysis that made them and vanish with the next
@@ -348,9 +356,9 @@ def comparator_control(decision_read):
         "  set middle = \"$&middle\"",
         "  alterparam vdiff = $middle",
         "  reset",
-        "  tran 10p 70n",
+        f"  tran 10p {COMPARATOR_STOP:.6e}",
         "  let half = v(vdd)[0]/2",
-        f"  meas tran decided find v(cmp_qb) at={decision_read}",
+        f"  meas tran decided find v(cmp_qb) at={DECISION_READ:.6e}",
         "  if decided > half",
         "    set low = $middle",
         "  else",
@@ -371,7 +379,7 @@ def comparator_control(decision_read):
                 "alterparam vfirst = $&first",
                 "alterparam vdiff = $&trial",
                 "reset",
-                "tran 10p 70n",
+                f"tran 10p {COMPARATOR_STOP:.6e}",
                 "let half = v(vdd)[0]/2",
                 "meas tran strobe when v(cmp_clk_latch)=half fall=2",
                 "meas tran flip_q when v(cmp_q)=half cross=1 td=$&strobe",
@@ -405,7 +413,7 @@ def comparator_deck(path, includes, fragment):
         deck.write(fragment)
         deck.write(tolerance_override("block_reltol"))
         deck.write(".control\nset num_threads=1\n")
-        deck.write(comparator_control(f"{1.5 * PERIOD + 8e-9:.6e}"))
+        deck.write(comparator_control())
         deck.write("\n.endc\n.end\n")
 
 
