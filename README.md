@@ -76,7 +76,7 @@ The whole CI run took 1530 s (25.5 minutes) on 8 cores, under the 30 minutes tha
 | dac_settling (array alone) | 6 | 25 | 2.4 |
 | all | | | 161.1 |
 
-A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 218 s in that run). A model run takes about 90 s, of which the two block decks take about 65 s. A trim sample takes 72 frames of its four-clock front end, 3 to 4 minutes of one core.
+A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 218 s in that run). Since that run the model and trim benches do less: in `signoff sim` at tt, three runs at a time, a model run took 69 to 74 s, of which the two block decks took about 47 s, and a trim sample read 38 to 43 frames of its four-clock front end (18 to 23 at the trim condition and 5 at each extreme), 2 to 2.5 minutes of one core.
 
 ## Layout
 
@@ -141,7 +141,7 @@ Every row of both configurations in `signoff/` is met, and so is every design ro
 - The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench, schematic). Neither is a locked row.
 - The model's comparator noise is the preamp's alone, from `.noise`. The latch's noise and the noise of the reference and the dividers are not in it.
 - An input under ground at the highest supply overstresses the input side: at -0.2 V and 1.98 V the sampling PMOS, the vref switches and two bootstrap devices see 2.18 V against the 1.98 V of normal use (overrange bench at fast, failure log). Codes clip and recover at every corner, and the datasheet limits the input to vdd - 1.98 V to 1.6 V. The input side is not redesigned for it.
-- A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.0996 and 0.096 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model that leaves 0.0004 LSB of margin (`make same-die`, transition note).
+- A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.0957 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model that leaves 0.0043 LSB of margin (`make same-die`, transition note).
 - The model carries the front end's memory of the previous frame as a term of the sampled injection, about 0.01 LSB after a frame at the far end, against ±0.02 LSB at the major carry's first strobe on the transistors at slow and fast since the trim plates' switches were widened (`make memory`). Transitions decided at the last strobe keep more: 256/257 sits 0.11 LSB higher after a frame at code 0 than after one at its own level, at tt and at slow, where the model moves it by 0.008 LSB. The transition rows still hold within 0.2 LSB at every corner (`make transitions`, transition note).
 - When START falls, vx still dips by 320 mV at slow for a few ns, because the plates going to ground settle in about 0.3 ns and the MSB plate's PMOS vref switch in about 2 ns. refn recovers from the dip within a few ns since the fix, and vx - refn at the first strobe is within 0.005 mV of its value with the clock halved.
 - The sine bench runs at reltol 1e-4, chosen from the review's 1e-3 against 1e-4 run. 1e-4 against 1e-5 has not been run, and neither has the tracking bench's pair.

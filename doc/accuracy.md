@@ -21,9 +21,11 @@ The settling, window, converter and agreement benches already met the criterion 
 
 The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
 
+Both benches were later made cheaper, and their pairs were run again. The trim bench now reads the first frame of a new transient, reads no decision twice, and centres each bracket after the untrimmed offset on the threshold that one frame's comparator input (vx - refn before the strobe) predicts, so that a sample reads about 40 frames in place of 67. The model's front-end deck idles at its maximum step for most of each 13-clock frame, and a maximum step of 1 ns in place of 0.5 ns took it from about 34 to 24 s at tt. The comparator deck keeps the 10 ps print step as its maximum step, because its threshold is sensitive to it at fast: 20 ps moved it by four bisection steps (39 µV) at sample 2, and 50 ps moved the thresholds of both fast samples by 29 and 39 µV and, through them, the DNL of sample 1 by three hits of the histogram, which failed the criterion. Its runs now stop 0.5 ns after the decision is read in place of at 70 ns, which printed the same figures.
+
 ## Results
 
-The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: the model blocks at 1e-4 on the tree committed as 0cf892e, trim with Gear steps and its front end continued from trial to trial at commit 19cf739, the window at commit 3a7de78 with its maximum step of 0.5 ns, and convert, overrange and agreement on the print step again at the commit after it. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: trim and the model blocks on 26 December 2026 at commits 4a8d6d1 and 1c41eb4 with the changes above, the window at commit 3a7de78 with its maximum step of 0.5 ns, and convert, overrange and agreement on the print step again at the commit after it. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
 
 | Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -41,29 +43,29 @@ The runs were made on 25 December 2026 with the capacitor array extracted and ev
 | overrange | overrange_recovery | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |
 | agreement | model_agreement | fast | 0.001 | 0 LSB | 0 | +0 | 1 | 0.000 | converged |
 | seam | bridge_seam | slow | 1e-05 | 0.10812 LSB | 0.10807 | -5e-05 | 0.142 | 0.000 | converged |
-| trim | residual_offset | fast sample 1 | 3e-05 | 0.2344 LSB | 0.2344 | +0 | 1.27 | 0.000 | converged |
-| trim | residual_offset | fast sample 2 | 3e-05 | 0.1875 LSB | 0.1406 | -0.0469 | 1.36 | 0.035 | converged |
-| trim | trim_step | fast sample 1 | 3e-05 | 0.5837 mV | 0.5837 | +0 | 0.0437 | 0.000 | converged |
-| trim | trim_step | fast sample 2 | 3e-05 | 0.5848 mV | 0.5854 | +0.0006 | 0.0454 | 0.013 | converged |
-| model | dnl_high | fast sample 1 | 0.0001 | 0.1667 LSB | 0.1667 | +0 | 0.333 | 0.000 | converged |
-| model | dnl_high | fast sample 2 | 0.0001 | 0.1517 LSB | 0.1517 | +0 | 0.348 | 0.000 | converged |
-| model | dnl_low | fast sample 1 | 0.0001 | -0.1667 LSB | -0.1667 | +0 | 0.333 | 0.000 | converged |
-| model | dnl_low | fast sample 2 | 0.0001 | -0.212 LSB | -0.212 | +0 | 0.288 | 0.000 | converged |
-| model | inl_high | fast sample 1 | 0.0001 | 0.2121 LSB | 0.2121 | +0 | 0.788 | 0.000 | converged |
-| model | inl_high | fast sample 2 | 0.0001 | 0.1194 LSB | 0.1194 | +0 | 0.881 | 0.000 | converged |
-| model | inl_ideal | fast sample 1 | 0.0001 | -0.6667 LSB | -0.6667 | +0 | nan |  | no limit |
-| model | inl_ideal | fast sample 2 | 0.0001 | 1.3333 LSB | 1.3333 | +0 | nan |  | no limit |
-| model | inl_low | fast sample 1 | 0.0001 | -0.2121 LSB | -0.2121 | +0 | 0.788 | 0.000 | converged |
-| model | inl_low | fast sample 2 | 0.0001 | -0.1358 LSB | -0.1358 | +0 | 0.864 | 0.000 | converged |
-| model | seam_dnl | fast | 0.0001 | 0.1971 LSB | 0.1971 | +0 | 0.303 | 0.000 | converged |
-| model | sndr | fast sample 1 | 0.0001 | 53.873 dB | 53.875 | +0.0023 | 3.98 | 0.001 | converged |
-| model | sndr | fast sample 2 | 0.0001 | 53.989 dB | 53.983 | -0.0063 | 4.08 | 0.002 | converged |
-| model | sndr_typical | fast sample 1 | 0.0001 | 53.873 dB | 53.875 | +0.0023 | 1.88 | 0.001 | converged |
-| model | sndr_typical | fast sample 2 | 0.0001 | 53.989 dB | 53.983 | -0.0063 | 1.98 | 0.003 | converged |
+| trim | residual_offset | fast sample 1 | 3e-05 | 0.1699 LSB | 0.1738 | +0.0039 | 1.33 | 0.003 | converged |
+| trim | residual_offset | fast sample 2 | 3e-05 | 0.2077 LSB | 0.2078 | +0.0001 | 1.29 | 0.000 | converged |
+| trim | trim_step | fast sample 1 | 3e-05 | 0.5845 mV | 0.5845 | +0 | 0.0445 | 0.000 | converged |
+| trim | trim_step | fast sample 2 | 3e-05 | 0.5839 mV | 0.5839 | +0 | 0.0439 | 0.000 | converged |
+| model | dnl_high | fast sample 1 | 0.0001 | 0.1365 LSB | 0.1516 | +0.0151 | 0.348 | 0.043 | converged |
+| model | dnl_high | fast sample 2 | 0.0001 | 0.1822 LSB | 0.1822 | +0 | 0.318 | 0.000 | converged |
+| model | dnl_low | fast sample 1 | 0.0001 | -0.1817 LSB | -0.1817 | +0 | 0.318 | 0.000 | converged |
+| model | dnl_low | fast sample 2 | 0.0001 | -0.1816 LSB | -0.1664 | +0.0152 | 0.334 | 0.046 | converged |
+| model | inl_high | fast sample 1 | 0.0001 | 0.2107 LSB | 0.2107 | +0 | 0.789 | 0.000 | converged |
+| model | inl_high | fast sample 2 | 0.0001 | 0.2508 LSB | 0.244 | -0.0068 | 0.756 | 0.009 | converged |
+| model | inl_ideal | fast sample 1 | 0.0001 | -0.3485 LSB | -0.3485 | +0 | nan |  | no limit |
+| model | inl_ideal | fast sample 2 | 0.0001 | 2.1061 LSB | 2.1061 | +0 | nan |  | no limit |
+| model | inl_low | fast sample 1 | 0.0001 | -0.2039 LSB | -0.2039 | +0 | 0.796 | 0.000 | converged |
+| model | inl_low | fast sample 2 | 0.0001 | -0.1875 LSB | -0.1824 | +0.0051 | 0.818 | 0.006 | converged |
+| model | seam_dnl | fast | 0.0001 | 0.1519 LSB | 0.1519 | +0 | 0.348 | 0.000 | converged |
+| model | sndr | fast sample 1 | 0.0001 | 53.696 dB | 53.709 | +0.0133 | 3.81 | 0.003 | converged |
+| model | sndr | fast sample 2 | 0.0001 | 53.753 dB | 53.733 | -0.0198 | 3.83 | 0.005 | converged |
+| model | sndr_typical | fast sample 1 | 0.0001 | 53.696 dB | 53.709 | +0.0133 | 1.71 | 0.008 | converged |
+| model | sndr_typical | fast sample 2 | 0.0001 | 53.753 dB | 53.733 | -0.0198 | 1.73 | 0.011 | converged |
 
-Every row met the criterion. The largest change against its margin is the bit window's residue, 0.05 mV on a margin of about 1 mV (0.05 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none.
+Every row met the criterion. The largest change against its margin is the bit window's residue, 0.05 mV on a margin of about 1 mV (0.05 of it). The model's DNL and INL are read from histograms at 66 hits a code, so a change under 1/66 LSB shows as none, and one hit moves a row by 0.015 LSB.
 
-Earlier pairs of the same check, before the changes above: trim with Gear steps before its front end was continued from trial to trial gave the same verdict (step changes of 0.0006 mV); trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
+Earlier pairs of the same check, before the changes above: trim with Gear steps and every bracket bisected blind (commit 19cf739) gave the same verdict (step changes of 0 and 0.0006 mV), as it did before its front end was continued from trial to trial; the model's block decks with a 0.5 ns maximum step (commit 0cf892e) moved none of their rows but the SNDR; trim with trapezoidal steps at 3e-5 and 3e-6 moved the step by 0.0069 mV (coarse offsets) and by 0.0035 and 0.0146 mV (fine offsets), against tenths of margin of 0.0043 and 0.0046 mV; the model's block decks at 1e-5 and 1e-6 moved nothing but the SNDR, by 0.0015 dB.
 
 ## Not checked
 

@@ -28,8 +28,11 @@ The same-die bench (`benches/same_die.py`, row same_die, at most 0.1 LSB, tt wit
 | 3: weights read on vx - refn | 1 | 0.120 | 0.020 | 0.0996 |
 | | 2 | 1.622 | 1.527 | 0.096 |
 | | none | 0.084 | -0.011 | 0.096 |
+| 4: first frame of the transient read, 1 ns steps in the model's front end | 1 | 0.117 | 0.021 | 0.0957 |
+| | 2 | 1.621 | 1.526 | 0.0957 |
+| | none | 0.085 | -0.011 | 0.0957 |
 
-Run 1 is `make same-die` on a working tree that was not committed, run 2 on the tree of commit 2bc9bce and run 3 at commit 124972b (tt, extracted array); the rows without mismatch are `signoff sim design/transitions.toml same_die --corner tt --samples 0` on the tree of run 2 and on the tree that this note describes. Run 2 missed the row at sample 2. Its differences grew with the offset itself, 7 % of it, because the model's plate weights were read on vx while the comparator decides on vx - refn, and refn follows vx by 6.6 % through the preamp's input pair (a 10 fC charge step raised vx by 13.4 mV and refn by 0.9 mV in the model's front end). Read on vx - refn, every weight is 6.6 % lower and the differences are 0.0996, 0.096 and 0.096 LSB, so what is left is a constant 0.097 LSB between the trim front end's first strobe and the model. The row is met with 0.0004 LSB of margin, which a change of the front end or of the trim deck can take away.
+Run 1 is `make same-die` on a working tree that was not committed, run 2 on the tree of commit 2bc9bce and run 3 at commit 124972b (tt, extracted array); the rows without mismatch are `signoff sim design/transitions.toml same_die --corner tt --samples 0` on the tree of run 2 and on the tree that this note describes. Run 2 missed the row at sample 2. Its differences grew with the offset itself, 7 % of it, because the model's plate weights were read on vx while the comparator decides on vx - refn, and refn follows vx by 6.6 % through the preamp's input pair (a 10 fC charge step raised vx by 13.4 mV and refn by 0.9 mV in the model's front end). Read on vx - refn, every weight is 6.6 % lower and the differences are 0.0996, 0.096 and 0.096 LSB, so what is left is a constant 0.097 LSB between the trim front end's first strobe and the model. The row was met with 0.0004 LSB of margin, which a change of the front end or of the trim deck can take away. Run 4 is the same pair of commands at commit 1c41eb4, where the trim front end reads the first frame of a new transient and the model's front-end deck takes steps of up to 1 ns. The difference is 0.0957 LSB in all three rows, so the margin is now 0.0043 LSB.
 
 ## The front end's memory
 
