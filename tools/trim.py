@@ -402,9 +402,9 @@ class SpiceFrontend:
     of the last one: the input and pin sources are altered at the end of a frame
     and the run resumes, so that a bisection step costs one frame. A new transient
     starts from the operating point with the input and pins at their levels, and
-    its first frame is read. There the comparator input before the strobe came
-    within 20 uV of its value six frames later, and in the first frame after a
-    change of 16 codes, which is dropped, 45 uV.
+    its first frame is read. At code -16 its comparator input before the strobe was
+    18 uV from its value six frames later, against 43 uV from its value four frames
+    later in the first frame after a change from code 0, which is dropped.
     """
 
     def __init__(self, deck, log=None, command=None):

@@ -21,7 +21,7 @@ The settling, window, converter and agreement benches already met the criterion 
 
 The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
 
-Both benches were later made cheaper, and their pairs were run again. The trim bench now reads the first frame of a new transient, reads no decision twice, and centres each bracket after the untrimmed offset on the threshold that one frame's comparator input (vx - refn before the strobe) predicts, so that a sample reads about 40 frames in place of 67. The model's front-end deck idles at its maximum step for most of each 13-clock frame, and a maximum step of 1 ns in place of 0.5 ns took it from about 34 to 24 s at tt. The comparator deck keeps the 10 ps print step as its maximum step, because its threshold is sensitive to it at fast: 20 ps moved it by four bisection steps (39 µV) at sample 2, and 50 ps moved the thresholds of both fast samples by 29 and 39 µV and, through them, the DNL of sample 1 by three hits of the histogram, which failed the criterion. Its runs now stop 0.5 ns after the decision is read in place of at 70 ns, which printed the same figures.
+Both benches were later made cheaper, and their pairs were run again. The trim bench now reads the first frame of a new transient, reads no decision twice, and centres each bracket after the untrimmed offset on the threshold that one frame's comparator input (vx - refn before the strobe) predicts, so that a sample reads about 40 frames in place of 67. The model's front-end deck idles at its maximum step for most of each 13-clock frame, and a maximum step of 1 ns in place of 0.5 ns took it from about 34 to 24 s at tt. The comparator deck keeps the 10 ps print step as its maximum step, because its threshold is sensitive to it at fast: 20 ps moved it by four bisection steps (39 µV) at sample 2, and 50 ps moved the thresholds of both fast samples by 29 and 39 µV, and in that pair the DNL of sample 1 moved by three hits of the histogram, which failed the criterion. Its runs now stop 0.5 ns after the decision is read in place of at 70 ns, which printed the same figures.
 
 ## Results
 
