@@ -2,11 +2,13 @@
 * INPUT PAIR AND TAIL
 * The pair already runs below threshold, where its gm/Id stays near 14/V. It is made
 * long rather than wide, which keeps drain junction off the outputs and raises gm/gds.
-XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=4 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 bias units: 23 uA at typical, Vdsat 0.13 V at slow
+XT vs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=88 L=4 nf=22 ad=12.76 as=13.92 pd=94.38 ps=102.96 $ 22 bias units: 25 uA at typical, Vdsat 0.13 V at slow
 XPA outn inp vs nw sky130_fd_pr__pfet_01v8 W=30 L=0.24 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ 7.2 um2: about 3 mV offset sigma, a sixth of the trim range; half the Cgs that couples vs into the floating inputs
 XPB outp inn vs nw sky130_fd_pr__pfet_01v8 W=30 L=0.24 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74 $ matched to XPA
-XRA outn vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ 54 kohm: output common mode 0.45 to 0.8 V over corners
-XRB outp vss vss sky130_fd_pr__res_high_po W=0.5 L=79 $ width of XRS in the bias, so that the common mode tracks the process
+XRA outn vss vss sky130_fd_pr__res_high_po W=0.5 L=72 $ 49 kohm: output common mode 0.45 to 0.8 V over corners
+XRB outp vss vss sky130_fd_pr__res_high_po W=0.5 L=72 $ width of XRS in the bias, so that the common mode tracks the process
+XCA outn vss sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 $ band limit
+XCB outp vss sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1
 
 * WELL BIAS
 * The pair well sits one diode drop below vs, about 0.57 V at slow and
