@@ -248,3 +248,9 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: read_slang rejected the clock gate wrapper.
 - Cause: the kit cell's instance was named `cell`, a SystemVerilog keyword.
 - Fix: the instance is `integrated`.
+
+## Preamp noise up with the halved pair
+
+- Seen: the preamp_noise row read 255.9 µV at tt against 200 µV (`signoff run signoff/gansa.toml` in the working tree at commit 040902b).
+- Cause: the halved pair took most of the drain junction off the outputs, so the pole at slow and 85 °C fell from 1.37 to 0.82 ns and the integrated noise, about kT/(C_L A), rose with the bandwidth.
+- Fix: 12 fF of MIM on each output and the tail at 22 bias units with 49 kΩ loads, which keeps the gain and the common mode. The model bench gives 191 µV at tt and the headroom bench a pole of 1.42 ns at slow and 85 °C. With 2 × 2 µm capacitors alone and the tail at 20 units it was 202.8 µV at 1.36 ns, and at that current no size of capacitor meets both rows with a margin worth having.
