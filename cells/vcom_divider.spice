@@ -2,9 +2,9 @@
 .subckt vcom_divider vref vss vcom
 
 * STRING
-* W/L 1/50 of the 2 kohm/sq poly: 106 kohm each, 5.7 uA from vref
-XR1 vref vcom vss sky130_fd_pr__res_xhigh_po W=1 L=50 mult=1
-XR2 vcom vss vss sky130_fd_pr__res_xhigh_po W=1 L=50 mult=1
+* W/L 0.35/106 of high_po: 106 kohm each, 5.7 uA from vref
+XR1 vref vcom vss sky130_fd_pr__res_high_po W=0.35 L=106 mult=1
+XR2 vcom vss vss sky130_fd_pr__res_high_po W=0.35 L=106 mult=1
 
 * DECOUPLING
 * 16 pF: with the string's 53 kohm the last frame's kick decays over 0.85 us, so the
