@@ -195,13 +195,13 @@ Cases of the review's third round, held against the converter as signed off, wit
      - medium
      - Cheaper trim and model benches with every corner, sample and row kept; 25 minutes for the 9-bit configurations with the energy work
      - CI wall time in the README
-     - Partly met: CI took 1418 s on 8 cores with the accuracy, routed-logic and over-range work added, the trim bench's front end now keeping one transient across trials (72 frames a sample in place of about 130), and the model's block decks at 1e-4 (README's bench table, CI at commit b1a2326), and 1530 s and 1433 s with the work on one die a seed and the front end's memory (CI at commits ab6b454 and 8d5a11c). The 25 minutes for both 9-bit configurations is kept for the energy work, which makes the trim and model benches cheaper still
+     - Met: the clean-clone CI at commit b8d852d took 1205 s on 8 cores with both configurations at SIGNOFF PASS, 129.8 core-minutes (README's bench table). The trim bench reads about 40 frames a sample in place of 67 and the model's front-end deck takes 1 ns steps, with every corner, sample and row kept and both benches' convergence checks rerun (accuracy note). The run before it, at commit ed91151, failed on the window bench after 1775 s of the converter's spec check, with a design run beside it (failure log)
    * - F4
-     - 284 fJ a conversion step against about 85 fJ for the open SKY130 peer
+     - 284 fJ a conversion step against about 85 fJ for the open SKY130 9-bit peer
      - medium
-     - The plan's energy budget (preamp at most 26 µA, vdd at most 42 µA, vref at most 9 µA)
-     - supply design bench and energy rows, with the energy work
-     - Open, not yet built: 110 µA from vdd and 32.0 µA from vref at tt (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, extracted array, supply bench)
+     - The plan's energy budget: preamp at most 26 µA, bias at most 3 µA, logic, clock, latch, drivers and bootstrap at most 12 µA, Vcom string at most 6 µA, tap string at most 1 µA
+     - supply design bench (``make supply-blocks``); project rows energy_vdd (at most 42 µA) and energy_vref (at most 9 µA) at tt; every other row at every corner with its samples; ``make crossings``
+     - Met: 38.1 µA from vdd and 8.86 µA from vref at tt, 79.2 µW and 94 fJ a conversion step with the model's median SNDR of 54.24 dB; energy_vdd and energy_vref met, and every other row at every corner with its samples (clean-clone CI at commit b8d852d, extracted array). By block (``make supply-blocks`` at commit 1fb9c98): preamp 25.40 µA, bias 2.45 µA, logic, clock, latch, drivers and bootstrap 10.25 µA, Vcom string 5.66 µA, tap string 0.94 µA, against 81.66, 10.66, 17.94, 19.82 and 9.95 µA before (commit 217b29f). ``make crossings`` at commit 1fb9c98 held every row at the three crossings (crossings note). The stretch of 85 fJ is not reached
    * - F5
      - Transistor benches at ngspice's default reltol, while three rows are read in fractions of a millivolt
      - high
@@ -220,7 +220,7 @@ The review's other lesser cases stand as open items in the README: the model lea
 The energy budget and the 10-bit plan
 -------------------------------------
 
-Cases of the review's fourth round. Each was fixed in the plan, and none has a bench yet: the energy work answers G1 and G2 and the 10-bit version G3 to G5.
+Cases of the review's fourth round. Each was fixed in the plan. The energy work answers G1 and G2, and the 10-bit version will answer G3 to G5.
 
 .. list-table::
    :header-rows: 1
@@ -235,15 +235,15 @@ Cases of the review's fourth round. Each was fixed in the plan, and none has a b
    * - G1
      - One string for Vcom and both taps puts the input-dependent Vcom kick on refn but not on vx
      - high
-     - The taps keep a quiet string of their own; Vcom's decoupling is raised as its current falls
+     - The taps keep a quiet string of their own, now 0.94 µA; the Vcom string is 5.7 µA and its decoupling is raised from 8 to 16 pF
      - energy rows with the SNDR rows; ``make distortion`` at slow
-     - Open: not built. The taps have their own string today (20 and 10 µA)
+     - Met: the taps have a string of their own at 0.94 µA and the Vcom string takes 5.66 µA with 16 pF. Near Nyquist at slow the Vcom kick at the sampling instant spans 47.9 mV (79 mV before) and the tracking second harmonic is -68.4 dBc (-63.6 dBc before); at tt -76.8 dBc (``make distortion`` at commit 040902b, extracted array). The SNDR rows hold at 53.63 dB at worst over 30 samples (clean-clone CI at commit b8d852d)
    * - G2
      - A 20 µA preamp cannot hold its noise and pole, and a slow pole is seen by neither the comparator bench nor the bit-window row
      - high
-     - Preamp at most 26 µA with a pair of about 1.6 times the W/L; the window bench also reads the preamp's output
-     - window bench's preamp-output figure at slow; preamp noise and pole
-     - Open: not built. The preamp is 80 µA today
+     - Preamp at 25 µA with loads raised to keep its gain and common mode; the window bench also reads the preamp's output referred to its input at the bit-8 and bit-7 strobes, and the bit_window row holds the worst of that and the residue at vx
+     - project rows preamp_noise (at most 200 µV at tt), preamp_pole (at most 1.5 ns at slow and 85 °C) and bit_window
+     - Met: preamp at 25.4 µA with a pair of 30/0.24, not the planned wider pair, which made the pole too slow (failure log). Noise 191 µV at tt against 200 µV, pole 1.42 ns at slow and 85 °C against 1.5 ns; the window bench's worst of residue and preamp output at the bit-8 and bit-7 strobes is 0.071 mV against 1.17 mV (clean-clone CI at commit b8d852d, extracted array, routed logic). The major carry's transistor DNL at slow, run again, is -0.201 LSB without mismatch and -0.330 and -0.198 LSB at samples 1 and 2 (``make transitions`` rows at slow, commit 1fb9c98; transition note)
    * - G3
      - The 10-bit trim range would be three times short with the 9-bit's taps
      - high
@@ -283,13 +283,13 @@ Cases of the review's fifth round, held against the cross-checks as landed.
      - medium
      - gansa_analog lists the comparator's blocks first, and every deck that switches mismatch on places the blocks in that order ahead of any other device: the model's comparator deck the first four, its front end and the trim front end all ten, the converter decks through gansa_analog. The model's plate weights are read on vx - refn, which the comparator decides on
      - design row same_die (same-die bench, at most 0.1 LSB, tt, two samples); design row transitions_typical
-     - Met in the design runs: the trim search's untrimmed offset and the model's threshold, both referred to the input, differ by 0.0996 and 0.096 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model, 0.0004 LSB inside the row (``make same-die`` at commit 124972b, 26 December 2026, extracted array); 0.014 and 0.115 LSB with the weights read on vx (commit 2bc9bce). With mismatch the transition differences are those without it, transitions_typical 0.125 LSB at both samples, where the four differences had moved together by +1.1 and -0.5 LSB (``make transitions`` at commit 124972b)
+     - Met in the design runs: the trim search's untrimmed offset and the model's threshold, both referred to the input, differ by 0.0996 and 0.096 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model, 0.0004 LSB inside the row (``make same-die`` at commit 124972b, 26 December 2026, extracted array); 0.0137 and 0.0215 LSB after the energy work, whose changed device counts draw other dies (``make same-die`` at commit 1fb9c98); 0.014 and 0.115 LSB with the weights read on vx (commit 2bc9bce). With mismatch the transition differences are those without it, transitions_typical 0.125 LSB at both samples, where the four differences had moved together by +1.1 and -0.5 LSB (``make transitions`` at commit 124972b)
    * - H2
      - The model misses the front end's memory at slow: transitions 0.125 to 0.325 LSB under the model's, refn still about 0.1 mV from its final value at the first strobe after the MSB step's dip, and the transistors' code 255 within about 0.05 LSB of the DNL limit on the worst of nine dies
      - high
      - The memory bench found the path, Vcom through the trim array's plates behind minimum tap switches, which was a circuit fault: the tap switches are sized with their plates. The model's injection is fitted to the sampled and the previous level. Transition rows after near and far frames at tt, slow and fast, and a transistor DNL row at slow with two samples
      - ``make memory`` at slow and fast; design rows transitions_tt, transitions_slow, transitions_fast and transistor_dnl_slow
-     - Met in the design runs: at the major carry's first strobe at slow the shift after frames at codes 0 and 511 went from -0.094 and +0.089 LSB to +0.023 and -0.023 LSB, and refn at the first strobe is within 0.005 mV of its half-clock value, where it was 0.16 mV away (``make memory`` at commits 05f265b and 4b17f14). transitions_tt 0.125, transitions_slow 0.175 and transitions_fast 0.075 LSB against 0.2; the transistors' DNL of code 255 at slow -0.169 LSB without mismatch and -0.227 and -0.208 LSB at samples 1 and 2, so the major carry was not moved (``make transitions`` at commit 124972b, 26 December 2026, extracted array). Every CI row held at every corner with its samples, and both configurations ended SIGNOFF PASS (clean-clone CI at commit ab6b454, 1530 s): model SNDR at least 53.58 dB, DNL within -0.303 and +0.273 LSB, agreement 0 LSB, residual offset at most 0.33 LSB
+     - Met in the design runs: at the major carry's first strobe at slow the shift after frames at codes 0 and 511 went from -0.094 and +0.089 LSB to +0.023 and -0.023 LSB, and refn at the first strobe is within 0.005 mV of its half-clock value, where it was 0.16 mV away (``make memory`` at commits 05f265b and 4b17f14). transitions_tt 0.125, transitions_slow 0.175 and transitions_fast 0.075 LSB against 0.2; the transistors' DNL of code 255 at slow -0.169 LSB without mismatch and -0.227 and -0.208 LSB at samples 1 and 2, so the major carry was not moved (``make transitions`` at commit 124972b, 26 December 2026, extracted array). Every CI row held at every corner with its samples, and both configurations ended SIGNOFF PASS (clean-clone CI at commit ab6b454, 1530 s): model SNDR at least 53.58 dB, DNL within -0.303 and +0.273 LSB, agreement 0 LSB, residual offset at most 0.33 LSB. After the energy work the slow rows were run again: transitions_slow 0.175 LSB at every run and the transistors' DNL of code 255 -0.201, -0.330 and -0.198 LSB without mismatch and at samples 1 and 2, 0.10 to 0.15 LSB under the model's (``make transitions`` rows at slow, commit 1fb9c98). The memory bench was not run again
 
 Found while building the model
 ------------------------------
@@ -307,9 +307,9 @@ Found while building the model
    * - E1
      - The extracted coupling of p7 to vx is 1.412 fF a unit against 1.389 fF on p8, so the bit-7 carry is heavy, most of all at fast where the MIM is smallest; the model's DNL reached 0.515 LSB at fast, sample 8
      - high
-     - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; equal coupling per unit is not reached (failure log, three attempts)
+     - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; p8 brought to the others' coupling by stubs under the vx bar (E6)
      - rows dnl_high and dnl_low at every corner with ten samples; project row seam_dnl
-     - Met: DNL within -0.303 and +0.273 LSB (whole ``signoff run`` in CI at commit ab6b454, 26 December 2026, model with parameters from the extracted array)
+     - Met: DNL within -0.318 and +0.424 LSB (clean-clone CI at commit b8d852d, model with parameters from the extracted array). The bit-7 carry is still 0.12 LSB heavy at fast
 
 Found while cross-checking
 --------------------------
@@ -336,3 +336,35 @@ Found while cross-checking
      - Answered by H1: every deck that switches mismatch on places the blocks in the order of gansa_analog
      - same-die bench; transition bench with samples
      - See H1
+
+Found in the energy work
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 15 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+     - Last result
+   * - E4
+     - At 1.2 µA a branch the bias mirror and the preamp tail ran in weak inversion, where 4 mV of threshold mismatch moves the tail current by 17 %. The preamp's common mode had a sigma of 60 mV at slow, and at slow sample 8 it rose to 0.571 V and the latch found no decision within 8 ns near its threshold
+     - high
+     - Mirror devices and tail fingers at L 4 µm, out of weak inversion
+     - model bench at slow with ten samples (its comparator deck); row comparator_decision
+     - Met: over 30 seeds at slow the common mode's sigma fell from 60 to 20 mV (operating points of the bias and preamp), the model bench at slow ran all ten samples, and comparator_decision is at most 2.61 ns (clean-clone CI at commit b8d852d)
+   * - E5
+     - With a third of the current, a full-scale step left the pair's common source and its well moving through the MSB settling window, and refn, floating behind the pair's gate, followed them: msb_settling 1.8 to 2.4 mV at fast and at tt and 85 °C
+     - high
+     - Pair halved to 30/0.24 with 1 pF from its well to vs; 12 fF on each output and the tail at 22 bias units to hold the noise that the smaller pair had raised (failure log, three attempts before the fix)
+     - rows msb_settling (both configurations) and msb_settling_low_supply; project rows preamp_noise and preamp_pole
+     - Met: msb_settling at most 0.52 mV and msb_settling_low_supply at most 0.37 mV, preamp_noise 191 µV, preamp_pole 1.42 ns (clean-clone CI at commit b8d852d, extracted array); cdac's own msb_settling met in the same run
+   * - E6
+     - The major carry is light by about 0.2 LSB at every corner from p8's smaller coupling to vx (E1), which the earlier draws of the mismatch had hidden: once the energy work changed the order of the draws, a die at tt read -0.485 LSB at code 255
+     - high
+     - p8's track in the two outer core columns reaches a 5 µm metal2 stub under the vx bar, 0.267 fF in all
+     - rows dnl_high and dnl_low at every corner with ten samples; ``signoff extract``
+     - Met: without mismatch the major carry is +0.003, -0.049 and +0.079 LSB at tt, slow and fast by the model's weights, where it was -0.20, -0.22 and -0.16 (commit 1981256). Over 30 samples DNL is within -0.318 and +0.424 LSB (clean-clone CI at commit b8d852d). On the transistors at slow the carry reads 0.10 to 0.15 LSB narrower than in the model (transition note)

@@ -20,63 +20,70 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit ab6b454, 26 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it. Every other block is on the schematic with junction areas, and the vx wire outside the array keeps an estimated 40 fF. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench).
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit b8d852d, 26 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it, and every other block is on its schematic with junction areas, so signoff's "on the schematic" is left out of the status. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench). Ranges run over the corners, temperatures and samples of each row.
 
-| Row | Limit | Result | Worst corner | Source | Status |
+| Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
-| convert_typical | at most 1.5 LSB | 0 LSB | tt | extracted array | met |
-| convert_corners | at most 1.5 LSB | 0 LSB | tt, slow (45 % duty), fast | extracted array | met |
-| comparator_decision | at most 4 ns | 2.48 ns | slow, 85 °C | schematic | met |
-| msb_settling | at most 1.17 mV | 0.75 mV | slow, 85 °C | extracted array | met (also in `signoff/cdac.toml`) |
-| supply_current | at most 300 µA | 110 µA | tt | extracted array | met |
-| reference_current | reported | 32.0 µA | tt | extracted array | reported |
-| bias_startup | at most 10 µs | 0.30 µs | slow, -40 °C | schematic | met |
-| residual_offset | at most 1.5 LSB | 0.33 LSB | slow, sample 4 of 6 | extracted array | met at tt, slow and fast |
-| sndr | at least 49.9 dB | 53.58 dB | fast, sample 10 of 10 | model | met |
-| sndr_typical (stretch) | at least 52 dB | 53.91 dB | tt, sample 10 | model | met |
-| dnl_high, dnl_low | within ±0.5 LSB | +0.273, -0.303 LSB | fast sample 9, tt sample 10 | model | met |
-| inl_high, inl_low | within ±1 LSB | +0.270, -0.325 LSB | fast sample 4, tt sample 10 | model | met |
-| inl_ideal (printed) | | -2.42 to 2.11 LSB | | model | untrimmed offset included |
-| model_agreement | at most 1 LSB | 0 LSB | every corner | model and extracted array | met |
-| logic_bench | 0 failures | 0 | | RTL on the ideal model | met |
-| logic_reset | 0 unknown outputs | 0 | | RTL in Icarus | met |
-| logic_setup_slack | at least 0 ns | 0.165 ns | ss, -40 °C, 1.60 V Liberty | routed logic | met |
-| logic_hold_slack | at least 0 ns | 0.142 ns | ff, -40 °C, 1.95 V Liberty | routed logic | met |
-| logic_routing | 0 violations | 0 | | routed logic | met |
-| bridge_floor (project) | at least -100 mV | -55.2 mV | slow, -40 °C | extracted array | met |
-| bridge_seam (project) | -0.25 to 0.25 LSB | +0.108 LSB | slow | extracted array | met |
-| seam_dnl (project) | at most 0.5 LSB | 0.136 LSB | tt, no mismatch | model | met |
-| trim_step (project) | 0.54 to 0.66 mV | 0.577 to 0.633 mV | fast and slow | extracted array | met at every corner and sample |
-| bit_window (project) | at most 1.17 mV | 0.023 mV | slow, 85 °C | extracted array, routed logic | met; MSB switch gate 1.16 to 1.18 ns after the clock edge |
-| overrange_clipping (project) | at most 1.5 LSB | 0 LSB | every corner | extracted array | met: -0.2 V reads 0, 1.4 V reads 511 |
-| overrange_recovery (project) | at most 1.5 LSB | 0 LSB | every corner | extracted array | met |
-| comparator_low_supply (project) | at most 4 ns | 1.80 ns | fast at 1.62 V, 85 °C | schematic | met |
-| msb_settling_low_supply (project) | at most 1.17 mV | 0.66 mV | fast at 1.62 V, 85 °C | extracted array | met |
-| bias_startup_low_supply (project) | at most 10 µs | 0.23 µs | fast at 1.62 V, -40 °C | schematic | met |
+| convert_typical | at most 1.5 | 0 LSB | tt | extracted array | met |
+| convert_corners | at most 1.5 | 0 LSB | tt | extracted array | met |
+| comparator_decision | at most 4 | 0.44766 to 2.6133 ns | slow temp=-40 | schematic | met |
+| msb_settling | at most 1.17 | 0.0227 to 0.5157 mV | tt temp=85 | extracted array | met |
+| supply_current | at most 300 | 38.09 uA | tt | extracted array | met |
+| reference_current | no limit | 8.8574 uA | tt | extracted array | measured (stretch) |
+| bias_startup | at most 10 | 1.3956 to 2.2898 us | slow temp=-40 | schematic | met |
+| residual_offset | at most 1.5 | 0.0869 to 0.3807 LSB | tt sample 5 | extracted array | met |
+| sndr | at least 49.9 | 53.635 to 54.426 dB | fast sample 10 | model | met |
+| sndr_typical | at least 52 | 53.821 to 54.338 dB | tt sample 10 | model | met (stretch) |
+| dnl_high | at most 0.5 | 0.106 to 0.4242 LSB | fast sample 10 | model | met |
+| dnl_low | at least -0.5 | -0.3182 to -0.1211 LSB | slow sample 10 | model | met |
+| inl_high | at most 1 | 0.0911 to 0.2901 LSB | slow sample 10 | model | met |
+| inl_low | at least -1 | -0.3148 to -0.1033 LSB | tt sample 10 | model | met |
+| inl_ideal | no limit | -3.1515 to 2.8939 LSB | tt sample 1 | model | measured (stretch) |
+| model_agreement | at most 1 | 0 LSB | tt | model and extracted array | met |
+| logic_bench | at most 0 | 0 | tt | RTL on the ideal model | met |
+| logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
+| logic_setup_slack | at least 0 | 0.3533 ns | tt | routed logic | met |
+| logic_hold_slack | at least 0 | 0.2278 ns | tt | routed logic | met |
+| logic_routing | at most 0 | 0 | tt | routed logic | met |
+| bridge_floor (project) | at least -100 | -63.066 to -57.118 mV | slow temp=-40 | extracted array | met |
+| bit_window (project) | at most 1.17 | 0.036154 to 0.070977 mV | slow temp=-40 | extracted array, routed logic | met |
+| preamp_pole (project) | at most 1.5 | 1.423 ns | slow temp=85 | schematic | met |
+| preamp_noise (project) | at most 200 | 191.09 uV | tt | schematic | met |
+| energy_vdd (project) | at most 42 | 38.09 uA | tt | extracted array | met |
+| energy_vref (project) | at most 9 | 8.8574 uA | tt | extracted array | met |
+| trim_step (project) | at least 0.54, at most 0.66 | 0.5776 to 0.6304 mV | slow sample 1 | extracted array | met |
+| bridge_seam (project) | at least -0.25, at most 0.25 | 0.019622 to 0.11886 LSB | slow | extracted array | met |
+| seam_dnl (project) | at most 0.5 | 0.1365 LSB | tt | model | met |
+| overrange_recovery (project) | at most 1.5 | 0 LSB | tt | extracted array | met |
+| overrange_clipping (project) | at most 1.5 | 0 LSB | tt | extracted array | met |
+| comparator_low_supply (project) | at most 4 | 1.5985 to 1.7431 ns | fast temp=85 vdd=1.62 | schematic | met |
+| msb_settling_low_supply (project) | at most 1.17 | 0.222 to 0.3723 mV | fast temp=-40 vdd=1.62 | extracted array | met |
+| bias_startup_low_supply (project) | at most 10 | 1.6446 to 1.7918 us | fast temp=-40 vdd=1.62 | schematic | met |
 
-The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots and the figure of merit (287 fJ a conversion step at typical).
+The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots, the power by block and the figure of merit, 94 fJ a conversion step at typical against the 105 fJ of the plan's budget and about 85 fJ for the open SKY130 9-bit peer.
 
-The whole CI run took 1530 s (25.5 minutes) on 8 cores, under the 30 minutes that the plan allows, with nothing else running on the machine. A last clean-clone run at commit 8d5a11c, after the benches' set-up was shared among them, gave every figure the same in 1433 s. The run before it, at commit 313894f, failed on one item: signoff took the window bench's residue, which the trim fix had brought from 0.16 to 0.023 mV, for a figure printed without its unit's prefix (failure log). The previous release's clean-clone run took 1418 s (commit b1a2326) and the review's own run of it 2061 s, so a slower machine can take CI past 30 minutes; the trim bench (63 core-minutes) and the model bench (44) remain where time can be won. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and 20 s on the array's configuration; the three planted faults of the converter take another 91 s.
+The whole CI run took 1205 s (20.1 minutes) on 8 cores, under the 25 minutes that the plan allows for both 9-bit configurations, with nothing else running on the machine. The trim bench now reads about 40 frames a sample in place of 67, and the model's front-end deck takes steps of up to 1 ns, with every corner, sample and row kept (accuracy note). The run before it, at commit ed91151, failed on the window bench at slow and 85 °C, where ngspice stopped in the body expression of an xhigh_po resistor of the tap string (failure log); a design run shared the machine with it. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and about 40 s on the array's configuration; the three planted faults of the converter take about 80 s more.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| agreement | 3 | 265 | 13.1 |
+| agreement | 3 | 275 | 12.4 |
 | comparator | 8 | 4 | 0.4 |
-| convert | 3 | 218 | 10.7 |
-| dac_settling | 8 | 21 | 2.7 |
-| flow | 1 | 126 | 2.1 |
+| convert | 3 | 239 | 11.6 |
+| dac_settling | 8 | 28 | 3.1 |
+| flow | 1 | 104 | 1.7 |
+| headroom | 1 | 0 | 0.0 |
 | logic | 1 | 0 | 0.0 |
-| model | 31 | 90 | 44.2 |
-| overrange | 3 | 178 | 8.6 |
+| model | 31 | 86 | 40.4 |
+| overrange | 3 | 175 | 8.3 |
 | seam | 3 | 4 | 0.2 |
-| startup | 8 | 4 | 0.3 |
-| supply | 1 | 591 | 9.8 |
-| trim | 18 | 227 | 63.2 |
-| window | 2 | 109 | 3.4 |
-| dac_settling (array alone) | 6 | 25 | 2.4 |
-| all | | | 161.1 |
+| startup | 8 | 4 | 0.4 |
+| supply | 1 | 450 | 7.5 |
+| trim | 18 | 132 | 35.7 |
+| window | 2 | 185 | 6.0 |
+| dac_settling | 6 | 23 | 2.2 |
+| all | | | 129.8 |
 
-A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 15 s of one core at worst (convert's 6.5 µs took 218 s in that run). Since that run the model and trim benches do less: in `signoff sim` at tt, three runs at a time, a model run took 69 to 74 s, of which the two block decks took about 47 s, and a trim sample read 38 to 43 frames of its four-clock front end (18 to 23 at the trim condition and 5 at each extreme), 2 to 2.5 minutes of one core.
+A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 18 s of one core at worst (convert's 6.5 µs took 239 s in that run). A model run takes 86 s at most, and a trim sample reads 38 to 43 frames of its four-clock front end, at most 132 s of one core.
 
 ## Layout
 
@@ -84,9 +91,25 @@ A frame of the whole converter (500 ns, transistors with the logic in d_cosim) t
 
 The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS generators. The MSB section (32 units with vx on top) and the LSB section (16 units with y on top) are each common-centroid in a full ring of dummies, with the bridge between them. vx and y run on metal 4 over their own sections. y stays wholly inside the cell, and vx leaves it on the left, away from y. The LSB plate wires come down under their own section only. The switches sit in rows along the bottom edge with their wells and taps. The bridge was resized from the extraction: Cpy = 31.3 fF and Cxy = 1.23 fF give Cb = 22.0 fF (3 x 3.34 um) by Cb + Cxy = (16 Cu + Cpy) / 15, against one 19.85 fF unit sized for the estimated 10 fF and 2 fF. It is drawn 0.2 fF larger (3 x 3.37 um), which centres the carries of the upper bits over the corners (failure log).
 
-## Logic clocks
+## Power
 
-About half of the converter's switching current went into the logic's clock, because every flip-flop took every edge and an idle one draws 0.24 µA at 26 MHz. The logic now gives each group of flip-flops only the edges that move it, through the kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`).
+At typical the converter draws 38.1 µA from vdd and 8.86 µA from vref while converting, 79.2 µW, where it drew 110.3 and 32.0 µA (supply bench in the CI run above). That is 94 fJ a conversion step with the model's median SNDR of 54.24 dB at typical, against 287 fJ before and the plan's budget of 105 fJ. The stretch of 85 fJ, about the figure of the open SKY130 9-bit peer, is not reached. The supply design bench (`make supply-blocks`) runs the supply bench's frame, the whole converter with the logic as kit cells on transistors and a code near a quarter of the range, with every block on an ammeter of its own. Both columns are its runs at typical, before at commit 217b29f and now at commit 1fb9c98, on the extracted array. The strings of that run were xhigh_po. They are now high_po at W 0.35 µm of the same resistance, because xhigh_po led ngspice to false operating points (failure log), and the supply bench of the CI run below gives the totals with them.
+
+| Block | Supply | Budget (µA) | Before (µA) | Now (µA) | What changed |
+|---|---|---|---|---|---|
+| Preamp | vdd | at most 26 | 81.66 | 25.40 | tail at 22 bias units of 1.2 µA, loads raised to 49 kΩ, pair 30/0.24 with 12 fF on each output |
+| Bias | vdd | at most 3 | 10.66 | 2.45 | 1.2 µA a branch from a 50 kΩ source resistor, mirror at L 4 µm |
+| Logic | vdd | | 12.14 | 6.45 | clocks gated group by group, frame counter folded into the SAR register |
+| Clock buffer | vdd | | 3.55 | 1.59 | logic stage 2/1 µm for the gated clock load |
+| Latch, drivers, bootstrap, top-plate and trim buffers | vdd | | 2.25 | 2.22 | |
+| Logic, clock, latch, drivers and bootstrap | vdd | at most 12 | 17.94 | 10.25 | |
+| Vcom string | vref | at most 6 | 19.82 | 5.66 | 212 kΩ, decoupling from 8 to 16 pF |
+| Trim tap string | vref | at most 1 | 9.95 | 0.94 | 1.27 MΩ, a string of its own |
+| Array reference charge | vref | | 2.25 | 2.27 | |
+| vdd in all | | at most 42 | 110.26 | 38.10 | |
+| vref in all | | at most 9 | 32.02 | 8.88 | |
+
+The logic gives each group of flip-flops only the edges that move it, through the kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`), because every flip-flop took every edge and an idle one draws 0.24 µA at 26 MHz.
 
 | Group | Flip-flops | Edges a frame |
 |---|---|---|
@@ -97,18 +120,7 @@ About half of the converter's switching current went into the logic's clock, bec
 | Reset synchroniser, primed, valid, clock 0 | 5 | 2 (clocks 12 and 0), every edge until reset is released |
 | Code | 9 | 1 (clock 12 of a kept frame), behind the previous group's gate |
 
-The frame counter is gone. The SAR register's trial bit times clocks 3 to 12, and the frame sequencer tells clocks 0 to 2 apart with START, sample and the clock 0 flip-flop. The flow builds no clock tree, so the clock pin and each gate drive their flip-flops directly, and the clock buffer's logic stage is 2/1 µm. The supply design bench (`make supply-blocks`, typical, code near a quarter of range) gives 10.23 µA for the blocks that switch, against 17.94 µA before:
-
-| Block | Before (µA) | Now (µA) |
-|---|---|---|
-| Logic | 12.14 | 6.45 |
-| Clock buffer | 3.55 | 1.59 |
-| Latch | 1.34 | 1.30 |
-| Plate drivers and decoders | 0.67 | 0.66 |
-| Bootstrap | 0.12 | 0.12 |
-| Top-plate switch buffer | 0.07 | 0.07 |
-| Trim array drivers | 0.05 | 0.05 |
-| Together | 17.94 | 10.23 |
+The SAR register's trial bit times clocks 3 to 12, and the frame sequencer tells clocks 0 to 2 apart with START, sample and the clock 0 flip-flop. The flow builds no clock tree, so the clock pin and each gate drive their flip-flops directly.
 
 ## Sign-off
 
@@ -157,18 +169,19 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 
 ## Open items
 
-Every row of both configurations in `signoff/` is met, and so is every design row of `design/transitions.toml` (outside CI), so `signoff/pending` is empty. These are recorded but are not rows of CI:
+Every row of both configurations in `signoff/` is met, so `signoff/pending` is empty. Of the design rows of `design/transitions.toml` (outside CI), transitions_slow, transistor_dnl_slow and same_die were run again after the energy work and are met; transitions_tt, transitions_fast and transitions_typical were met at commit 124972b and were not run again. These are recorded but are not rows of CI:
 
-- The trim range is 31 steps each side: 17.9 to 18.2 mV at fast, 18.6 to 18.9 mV at tt and 19.3 to 19.6 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.8 % at fast. It covers the untrimmed offsets seen, 0.12 to 4.18 mV. The step itself is held by the trim_step row.
-- The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.412 fF a unit against 1.389 fF on p8, from the tracks and stubs under the top-plate straps (`signoff extract signoff/gansa.toml cdac` before the track order was changed; with the order as drawn the same extraction sweep puts the bit-7 carry at +0.118 LSB and the bit-8 carry at -0.114 LSB against a 19.85 fF unit). It makes the bit-7 carry 0.12 LSB heavy at typical and more at fast, where the MIM is smaller. The bridge is drawn 0.2 fF above its formula to centre the carries, and the model's DNL is within ±0.364 LSB, but the coupling itself is not equalised (failure log).
+- The trim range is 31 steps each side: 17.9 to 18.2 mV at fast, 18.5 to 18.8 mV at tt and 18.9 to 19.5 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.7 % at fast. It covers the untrimmed offsets seen, 0.44 to 6.92 mV, which grew with the halved preamp pair (about 3 mV of sigma). The step itself is held by the trim_step row.
+- The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.410 fF a unit against 1.391 fF on p8 beside their MIMs, from the tracks and stubs under the top-plate straps. p8 is brought to 1.407 fF a unit by two metal2 stubs under the vx bar (0.267 fF in all), which centres the major carry at +0.003, -0.049 and +0.079 LSB without mismatch at tt, slow and fast (model weights, `signoff sim signoff/gansa.toml model --samples 0` at commit 1981256). The bit-7 carry is still 0.12 LSB heavy at fast, where the MIM is smaller, and the bridge stays drawn 0.2 fF above its formula to centre it against the slow corner's carries (failure log).
+- The major carry holds the least DNL margin. Centred without mismatch by p8's stubs, it reads +0.424 LSB in the model at fast sample 10 (dnl_high, 0.076 LSB inside the row) and -0.318 LSB at worst on the low side (CI run above). On the transistors at slow it reads 0.10 to 0.15 LSB narrower than in the model (transition note), so the model's high side errs away from the transistors there. A die's mismatch moves this carry by about 0.15 LSB (one sigma), and every change of a block's device count draws other dies.
 - The flow's setup slack at the slow Liberty view, 0.353 ns since the logic's clocks were gated (0.165 ns in the CI run above), comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start and sample take 1.4 ns to a rising output at that view. Bit 8 sits behind a clock gate and is stored inverted on a reset flip-flop, which rises 0.5 ns sooner.
 - The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
 - The 2 µm top-plate switches raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows. The sampler bench feeds no row.
 - Magic puts 1.38 to 1.41 fF between the two plates of every MIM unit beside the kit's device. KLayout-PEX's 2.5D engine on the same GDS, with the MIMs left to the kit's model, finds 0.64 to 0.67 fF, so about 0.74 fF a unit (0.83 fF on the bridge) is the device counted a second time by Magic and the rest is wiring. The bridge is sized against Magic's figures on both sides, so the excess largely cancels: the seam is +0.073 LSB on Magic's extraction against +0.032 LSB on KLayout-PEX's at tt (`make cross-extract` at commit 8ea66b3, extracted array). Every bench still simulates Magic's extraction.
-- The preamp's gain is 5.6 at fast, below the first-cut target of 6, and its output pole is 0.52 ns at slow and 85 °C against a target of 0.5 ns (headroom bench, schematic). Neither is a locked row.
+- The preamp's two rows have little margin: its noise is 191.1 µV at tt against 200 µV and its pole 1.42 ns at slow and 85 °C against 1.5 ns. Noise and pole trade through the output capacitance at a given current, so the margin can be widened only with current, and the preamp already takes 25.4 of its 26 µA. Its gain is 7.0 to 7.5 at 85 °C (headroom bench, schematic).
 - The model's comparator noise is the preamp's alone, from `.noise`. The latch's noise and the noise of the reference and the dividers are not in it.
 - An input under ground at the highest supply overstresses the input side: at -0.2 V and 1.98 V the sampling PMOS, the vref switches and two bootstrap devices see 2.18 V against the 1.98 V of normal use (overrange bench at fast, failure log). Codes clip and recover at every corner, and the datasheet limits the input to vdd - 1.98 V to 1.6 V. The input side is not redesigned for it.
-- A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.0957 LSB at tt samples 1 and 2, a constant offset between the trim front end's first strobe and the model that leaves 0.0043 LSB of margin (`make same-die`, transition note).
+- A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.014 and 0.022 LSB at tt samples 1 and 2 (`make same-die` at commit 1fb9c98, transition note). Every change of a block's device count changes the draws of the blocks after it, so a design change brings new dies into the mismatch rows.
 - The model carries the front end's memory of the previous frame as a term of the sampled injection, about 0.01 LSB after a frame at the far end, against ±0.02 LSB at the major carry's first strobe on the transistors at slow and fast since the trim plates' switches were widened (`make memory`). Transitions decided at the last strobe keep more: 256/257 sits 0.11 LSB higher after a frame at code 0 than after one at its own level, at tt and at slow, where the model moves it by 0.008 LSB. The transition rows still hold within 0.2 LSB at every corner (`make transitions`, transition note).
 - When START falls, vx still dips by 320 mV at slow for a few ns, because the plates going to ground settle in about 0.3 ns and the MSB plate's PMOS vref switch in about 2 ns. refn recovers from the dip within a few ns since the fix, and vx - refn at the first strobe is within 0.005 mV of its value with the clock halved.
 - The sine bench runs at reltol 1e-4, chosen from the review's 1e-3 against 1e-4 run. 1e-4 against 1e-5 has not been run, and neither has the tracking bench's pair.

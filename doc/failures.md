@@ -254,3 +254,10 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Seen: the preamp_noise row read 255.9 µV at tt against 200 µV (`signoff run signoff/gansa.toml` in the working tree at commit 040902b).
 - Cause: the halved pair took most of the drain junction off the outputs, so the pole at slow and 85 °C fell from 1.37 to 0.82 ns and the integrated noise, about kT/(C_L A), rose with the bandwidth.
 - Fix: 12 fF of MIM on each output and the tail at 22 bias units with 49 kΩ loads, which keeps the gain and the common mode. The model bench gives 191 µV at tt and the headroom bench a pole of 1.42 ns at slow and 85 °C. With 2 × 2 µm capacitors alone and the tail at 20 units it was 202.8 µV at 1.36 ns, and at that current no size of capacitor meets both rows with a margin worth having.
+
+## False operating points of the xhigh_po strings
+
+- Seen: the trim bench gave a residual offset of 23.2 LSB at slow, sample 6, in its 1.98 V and 85 °C condition, against 1.5 LSB (`signoff run signoff/gansa.toml` in the working tree at commit 1fb9c98). The other three conditions of that sample were within 0.13 LSB.
+- Cause: ngspice settled the trim front end's operating point with t1 at -14.1 V and t2 at +25.9 V, and reported no convergence trouble. refn then fell by 49 mV at each trim step. The same string alone, with the same header, solved to 0.578 and 0.620 V. Each outer arm of the 1.27 MΩ string was one xhigh_po device of L 290 µm.
+- Attempt 1, each outer arm as five xhigh_po devices of L 58 µm: the trim bench at tt, slow and fast then gave residual offsets of at most 0.38 LSB and steps of 0.564 to 0.629 mV over all 18 samples (`signoff sim signoff/gansa.toml trim --corner tt,slow,fast`, commit ed91151). In the clean-clone CI of that commit the window bench at slow and 85 °C stopped on "4.11371e+171, 2 out of range for ^" in the body expression of one of those segments, and its operating point had vref at 1.237 V, above its source.
+- Fix: both strings are res_high_po at W 0.35 µm (about 1 kΩ/µm), the tap string's outer arms as five devices of L 122 µm, at the same resistances. The front end's operating point at slow, sample 6, 1.98 V and 85 °C gives t1 and t2 at 0.578 and 0.621 V, and the window deck's at slow and 85 °C has no error (operating points of the run decks with the new cells).

@@ -31,8 +31,10 @@ The same-die bench (`benches/same_die.py`, row same_die, at most 0.1 LSB, tt wit
 | 4: first frame of the transient read, 1 ns steps in the model's front end | 1 | 0.117 | 0.021 | 0.0957 |
 | | 2 | 1.621 | 1.526 | 0.0957 |
 | | none | 0.085 | -0.011 | 0.0957 |
+| 5: the preamp and bias of the energy work | 1 | -2.802 | -2.815 | 0.0137 |
+| | 2 | 2.063 | 2.041 | 0.0215 |
 
-Run 1 is `make same-die` on a working tree that was not committed, run 2 on the tree of commit 2bc9bce and run 3 at commit 124972b (tt, extracted array); the rows without mismatch are `signoff sim design/transitions.toml same_die --corner tt --samples 0` on the tree of run 2 and on the tree that this note describes. Run 2 missed the row at sample 2. Its differences grew with the offset itself, 7 % of it, because the model's plate weights were read on vx while the comparator decides on vx - refn, and refn follows vx by 6.6 % through the preamp's input pair (a 10 fC charge step raised vx by 13.4 mV and refn by 0.9 mV in the model's front end). Read on vx - refn, every weight is 6.6 % lower and the differences are 0.0996, 0.096 and 0.096 LSB, so what is left is a constant 0.097 LSB between the trim front end's first strobe and the model. The row was met with 0.0004 LSB of margin, which a change of the front end or of the trim deck can take away. Run 4 is the same pair of commands at commit 1c41eb4, where the trim front end reads the first frame of a new transient and the model's front-end deck takes steps of up to 1 ns. The difference is 0.0957 LSB in all three rows, so the margin is now 0.0043 LSB.
+Run 1 is `make same-die` on a working tree that was not committed, run 2 on the tree of commit 2bc9bce and run 3 at commit 124972b (tt, extracted array); the rows without mismatch are `signoff sim design/transitions.toml same_die --corner tt --samples 0` on the tree of run 2 and on the tree that this note describes. Run 2 missed the row at sample 2. Its differences grew with the offset itself, 7 % of it, because the model's plate weights were read on vx while the comparator decides on vx - refn, and refn follows vx by 6.6 % through the preamp's input pair (a 10 fC charge step raised vx by 13.4 mV and refn by 0.9 mV in the model's front end). Read on vx - refn, every weight is 6.6 % lower and the differences are 0.0996, 0.096 and 0.096 LSB, so what is left is a constant 0.097 LSB between the trim front end's first strobe and the model. The row was met with 0.0004 LSB of margin, which a change of the front end or of the trim deck can take away. Run 4 is the same pair of commands at commit 1c41eb4, where the trim front end reads the first frame of a new transient and the model's front-end deck takes steps of up to 1 ns. The difference is 0.0957 LSB in all three rows, so the margin is now 0.0043 LSB. Run 5 is `make same-die` at commit 1fb9c98, after the energy work cut the preamp and the bias. Their devices changed in number, so the seeds draw other dies, and the constant between the two has gone with the old preamp: the differences are 0.0137 and 0.0215 LSB.
 
 ## The front end's memory
 
@@ -94,6 +96,16 @@ DNL of codes 255 and 256 from the levels after frames at their own level (row tr
 | slow, sample 2 | -0.208 | -0.258 | +0.054 | +0.004 |
 
 The transistors' DNL of code 255 at slow is -0.169, -0.227 and -0.208 LSB without mismatch and at samples 1 and 2, against -0.30 LSB without mismatch in the review's staircase before the fix. On the dies that the bench runs it is 0.27 LSB or more from the limit, so the major carry was not moved. The review's worst of nine dies at slow was within about 0.05 LSB of the limit before the fix; those dies were not run again. The model reads code 255 one step of the transistors' bracket (0.05 LSB) lower than the transistors in six runs of seven and the same in the seventh, so its DNL rows err to the safe side at this carry.
+
+After the energy work (preamp at 25 µA with its pair halved, bias at 2.5 µA, Vcom string at 5.7 µA with 16 pF, the tap string at 0.94 µA, and p8's stubs under the vx bar that centre the major carry), the slow rows were run again: `signoff sim design/transitions.toml transitions --corner slow -j 1` at commit 1fb9c98 (extracted array).
+
+| Run | Largest difference (LSB) | Transistors, code 255 | Model, code 255 | Transistors, code 256 | Model, code 256 |
+|---|---|---|---|---|---|
+| slow, no mismatch | 0.175 | -0.201 | -0.051 | +0.108 | +0.008 |
+| slow, sample 1 | 0.125 | -0.330 | -0.180 | +0.104 | +0.004 |
+| slow, sample 2 | 0.175 | -0.198 | -0.098 | +0.054 | +0.004 |
+
+transitions_slow holds at 0.175 LSB and transistor_dnl_slow at -0.330 LSB. The stubs moved the model's carry by about +0.17 LSB, as the weights predicted, but the transistors' 255/256 transition now sits 0.05 to 0.1 LSB under the model's, so code 255 is 0.10 to 0.15 LSB narrower and code 256 up to 0.1 LSB wider on the transistors than in the model. Before the energy work the model read code 255 0.05 LSB low. The slower Vcom string, whose fitted previous-frame term of the injection grew from about -2e-5 to -6e-5 V a volt, and the new preamp are the changes on that path. The difference is inside the transition rows, and it was not traced further. The model's DNL rows read this carry 0.10 to 0.15 LSB better than the transistors do, so the transistor row is the one that holds it.
 
 ## Mismatch in a design configuration
 
