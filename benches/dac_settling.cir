@@ -48,7 +48,7 @@ Cdecision decision 0 5f
 Clogic clk_logic 0 100f
 
 * ACCURACY
-.param reltol = 1e-3
+.param reltol = 1e-4
 .options reltol={reltol}
 
 .control

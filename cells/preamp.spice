@@ -18,4 +18,10 @@ XWD wb wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1
 XWN nw wb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ over ten times the well junction current at 85 C
 XWP nw nw vs nw sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide so its drop stays a few hundred mV
 XWC nw vs sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 $ 1 pF: the well follows vs through a full-scale step in place of relaxing through the sink for tens of ns
+
+* BIAS LINE DECOUPLING
+* A full-scale MSB step moves vs by about 0.4 V, and XT, close to triode at 1.62 V and
+* -40 C, couples it into vbp, which the bias restores only over a microsecond. Held to
+* the tail's source, vbp moves a fifth as far, and the tail current with it.
+XCD vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=600 L=2 nf=60 ad=87 as=89.9 pd=617.4 ps=637.98 $ 8 pF: kick 0.9 mV in place of 4.6; start-up still under 7 us
 .ends preamp

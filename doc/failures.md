@@ -261,3 +261,10 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 - Cause: ngspice settled the trim front end's operating point with t1 at -14.1 V and t2 at +25.9 V, and reported no convergence trouble. refn then fell by 49 mV at each trim step. The same string alone, with the same header, solved to 0.578 and 0.620 V. Each outer arm of the 1.27 MΩ string was one xhigh_po device of L 290 µm.
 - Attempt 1, each outer arm as five xhigh_po devices of L 58 µm: the trim bench at tt, slow and fast then gave residual offsets of at most 0.38 LSB and steps of 0.564 to 0.629 mV over all 18 samples (`signoff sim signoff/gansa.toml trim --corner tt,slow,fast`, commit ed91151). In the clean-clone CI of that commit the window bench at slow and 85 °C stopped on "4.11371e+171, 2 out of range for ^" in the body expression of one of those segments, and its operating point had vref at 1.237 V, above its source.
 - Fix: both strings are res_high_po at W 0.35 µm (about 1 kΩ/µm), the tap string's outer arms as five devices of L 122 µm, at the same resistances. The front end's operating point at slow, sample 6, 1.98 V and 85 °C gives t1 and t2 at 0.578 and 0.621 V, and the window deck's at slow and 85 °C has no error (operating points of the run decks with the new cells).
+
+## MSB step still moving after the 36 ns reference
+
+- Seen: read against vx - refn after a 4 µs hold with the latch in reset, the full-scale step down left 1.29 mV at slow and -40 °C and 1.56 and 1.99 mV at typical and fast transistors at 1.62 V and -40 °C, 12 ns after START, against 1.17 mV (`signoff sim signoff/gansa.toml dac_settling` at tt, slow and fast, commit f65cb87, extracted array). The step up read 0.84 to 1.17 mV at 85 °C. The bench had read both against the value 36 ns after START, 0.27 and 0.36 mV at slow.
+- Cause: the step drops vs by about 0.4 V. At 1.62 V and -40 °C the tail XT sits 0.09 V above its Vdsat with both inputs at Vcom, close to triode, where its Cgd is 68 to 97 fF in place of 5.5 fF at typical and 1.8 V, so the step pulls vbp down by 4.6 mV at fast. The bias restores vbp through about 170 kΩ with 2.2 pF on it, a time constant of 0.4 µs. Meanwhile the tail carries 7 % more current, and with the pair thrown over the driven input device is in triode with its drain at the tail current times the load, so vs drifts by 64 mV over the microsecond and the floating inputs follow it by different amounts. The step up at 85 °C is the same path with vs rising.
+- Sizing: copies of the bench deck with a capacitor from vbp to vdd gave, for the step down at fast, 1.62 V and -40 °C, 0.84 mV with 4 pF, 0.68 mV with 6 pF, 0.62 mV with 8 pF and 0.41 mV with 16 pF, against 0.31 mV with vbp held by a 1 µF diagnostic capacitor. The bias then settles at slow and -40 °C in 5.6, 6.7 and 11.0 µs with 6, 8 and 16 pF, against the 10 µs of bias_startup, because the larger capacitance is recovered through the same 170 kΩ.
+- Fix: 8 pF of pfet_01v8 gate (W/L 600/2) from vbp to vdd in the preamp. The kick on vbp is 0.9 mV at fast, 1.62 V and -40 °C. msb_settling is at most 0.62 mV and msb_settling_low_supply at most 0.62 mV at typical and fast, the reference drifts by at most 0.057 mV over the hold's last microsecond, and bias_startup is at most 6.7 µs (`signoff sim` of dac_settling and startup at tt, slow and fast). What is left of the tail puts vx - refn 0.43 mV from its settled value 36 ns after the step and 0.28 mV after 1 µs at fast, 1.62 V and -40 °C, against 0.09 and 0.11 mV with vbp held (copies of the bench deck).
