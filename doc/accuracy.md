@@ -8,7 +8,7 @@ ngspice's default reltol of 1e-3 was written for circuits whose figures are a fe
 
 | Bench | Deck that sets it | Tolerance | Integration | Corner of the check |
 |---|---|---|---|---|
-| dac_settling | `benches/dac_settling.cir` | 1e-3 | trapezoidal | tt, -40 and 85 °C, 1.8 and 1.62 V |
+| dac_settling | `benches/dac_settling.cir` | 1e-4 | trapezoidal | tt, -40 and 85 °C, 1.8 and 1.62 V |
 | window | `benches/window.sp` | 1e-3 | trapezoidal | slow, -40 and 85 °C |
 | convert | `benches/convert.sp` | 1e-3 | trapezoidal | fast |
 | overrange | `benches/overrange.sp` | 1e-3 | trapezoidal | fast |
@@ -17,7 +17,7 @@ ngspice's default reltol of 1e-3 was written for circuits whose figures are a fe
 | trim | `benches/trim_frontend.cir` | 3e-5 | Gear | fast, samples 1 and 2 |
 | model blocks | `benches/model_frontend.cir`, `benches/model_comparator.cir` | 1e-4 | trapezoidal | fast, without mismatch and samples 1 and 2 |
 
-The settling, window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. Left without a maximum step, ngspice holds the step to the print step (0.05 or 0.1 ns). The window deck now gives 0.5 ns, which made it four times faster at slow (about 500 against 110 s) and moved its residue by 0.02 mV, and its pair below was run with it. The code benches keep the print step: at 0.5 ns, CI read three codes 1 LSB off at tt, although the pair at fast agreed (failure log, "Codes misread at tt with a 0.5 ns maximum step"). The check divides reltol alone, so it says nothing of a maximum step. The supply bench kept the print step, because its current moved by 2 % with it (110.0 against 112.1 µA at tt, `signoff sim signoff/gansa.toml supply --corner tt`), and its energy rows are still to come. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
+The window, converter and agreement benches already met the criterion at the default 1e-3. Their figures are read where the circuit has settled or at code centres, so a numerical error of a few tens of microvolts moves nothing that they print. The settling bench met it at 1e-3 too while it read the MSB step against the value 36 ns after it. It now holds each step for 4 µs and prints the drift over the hold's last microsecond, and at 1e-3 that drift moved by 0.15 of its margin at typical, 1.62 V and -40 °C (0.0568 against 0.0462 mV at 1e-4), so the deck runs at 1e-4. Its maximum step is 1 ns. A copy of its fast runs at 1.62 V with 0.25 ns moved the errors by at most 0.002 mV. Left without a maximum step, ngspice holds the step to the print step (0.05 or 0.1 ns). The window deck now gives 0.5 ns, which made it four times faster at slow (about 500 against 110 s) and moved its residue by 0.02 mV, and its pair below was run with it. The code benches keep the print step: at 0.5 ns, CI read three codes 1 LSB off at tt, although the pair at fast agreed (failure log, "Codes misread at tt with a 0.5 ns maximum step"). The check divides reltol alone, so it says nothing of a maximum step. The supply bench kept the print step, because its current moved by 2 % with it (110.0 against 112.1 µA at tt, `signoff sim signoff/gansa.toml supply --corner tt`), and its energy rows are still to come. The sine through the whole converter is another matter: a near-Nyquist record at fast moved 37 of 192 codes between 1e-3 and 1e-4 (design review, case F5), because its samples fall anywhere in a code. Its deck (`benches/sine.sp`, a design bench) now runs at 1e-4, and 1e-4 against 1e-5 has not been run.
 
 The trim bench did not meet the criterion at first, and two changes were needed (failure log, "Trim step not converged at reltol 3e-5"). Its step row has the least margin of any row, 0.03 to 0.05 mV at fast, so the step must be known to a few microvolts. The offsets behind it are now read to 0.00625 LSB, and the front end integrates with Gear steps, which at 3e-5 give what trapezoidal steps give only at 3e-6. The model's block decks ran at 1e-5 before, and 1e-4 moved none of their rows, so they now run at 1e-4, a fifth faster.
 
@@ -25,16 +25,20 @@ Both benches were later made cheaper, and their pairs were run again. The trim b
 
 ## Results
 
-The runs were made on 25 December 2026 with the capacitor array extracted and every other block on its schematic. dac_settling and seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores). The other benches were rerun by the same command after later changes: trim and the model blocks on 26 December 2026 at commits 4a8d6d1 and 1c41eb4 with the changes above, the window at commit 3a7de78 with its maximum step of 0.5 ns, and convert, overrange and agreement on the print step again at the commit after it. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
+The runs were made on 25 and 26 December 2026 with the capacitor array extracted and every other block on its schematic. seam ran in `make accuracy` on the working tree of commit 7ba2c86 with the tolerances in the decks (build/accuracy, 46 minutes on two cores), and dac_settling by the same command's pair on the working tree committed as 3ccac84, with its 4 µs hold and the preamp's 8 pF on vbp. The other benches were rerun by the same command after later changes: trim and the model blocks on 26 December 2026 at commits 4a8d6d1 and 1c41eb4 with the changes above, the window at commit 3a7de78 with its maximum step of 0.5 ns, and convert, overrange and agreement on the print step again at the commit after it. The table is `tools/accuracy_table.py` over those eight run folders. Change is the figure at the tenth less the figure at the tolerance, and margin is the distance of the figure at the tenth from the nearest limit.
 
 | Bench | Row | Where | reltol | Figure | At a tenth | Change | Margin | Change / margin | Verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| dac_settling | bridge_floor | tt temp=-40 | 0.001 | -55.155 mV | -55.032 | +0.123 | 45 | 0.003 | converged |
-| dac_settling | bridge_floor | tt temp=85 | 0.001 | -52.006 mV | -51.724 | +0.282 | 48.3 | 0.006 | converged |
-| dac_settling | msb_settling | tt temp=-40 | 0.001 | 0.5611 mV | 0.5609 | -0.0002 | 0.609 | 0.000 | converged |
-| dac_settling | msb_settling | tt temp=85 | 0.001 | 0.623 mV | 0.6232 | +0.0002 | 0.547 | 0.000 | converged |
-| dac_settling | msb_settling_low_supply | tt temp=-40 vdd=1.62 | 0.001 | 0.3792 mV | 0.3794 | +0.0002 | 0.791 | 0.000 | converged |
-| dac_settling | msb_settling_low_supply | tt temp=85 vdd=1.62 | 0.001 | 0.7064 mV | 0.7064 | +0 | 0.464 | 0.000 | converged |
+| dac_settling | bridge_floor | tt temp=-40 | 0.0001 | -61.242 mV | -61.188 | +0.0536 | 38.8 | 0.001 | converged |
+| dac_settling | bridge_floor | tt temp=85 | 0.0001 | -58.66 mV | -58.584 | +0.0756 | 41.4 | 0.002 | converged |
+| dac_settling | msb_settling | tt temp=-40 | 0.0001 | 0.2606 mV | 0.256 | -0.0046 | 0.914 | 0.005 | converged |
+| dac_settling | msb_settling | tt temp=85 | 0.0001 | 0.6282 mV | 0.6309 | +0.0027 | 0.539 | 0.005 | converged |
+| dac_settling | msb_settling_low_supply | tt temp=-40 vdd=1.62 | 0.0001 | 0.5544 mV | 0.5543 | -0.0001 | 0.616 | 0.000 | converged |
+| dac_settling | msb_settling_low_supply | tt temp=85 vdd=1.62 | 0.0001 | 0.6255 mV | 0.6266 | +0.0011 | 0.543 | 0.002 | converged |
+| dac_settling | settled_reference | tt temp=-40 | 0.0001 | 0.0309 mV | 0.0317 | +0.0008 | 0.0853 | 0.009 | converged |
+| dac_settling | settled_reference | tt temp=85 | 0.0001 | 0.0038 mV | 0.0037 | -0.0001 | 0.113 | 0.001 | converged |
+| dac_settling | settled_reference_low_supply | tt temp=-40 vdd=1.62 | 0.0001 | 0.0462 mV | 0.0448 | -0.0014 | 0.0722 | 0.019 | converged |
+| dac_settling | settled_reference_low_supply | tt temp=85 vdd=1.62 | 0.0001 | 0.0102 mV | 0.0101 | -0.0001 | 0.107 | 0.001 | converged |
 | window | bit_window | slow temp=-40 | 0.001 | 0.16329 mV | 0.20973 | +0.0464 | 0.96 | 0.048 | converged |
 | window | bit_window | slow temp=85 | 0.001 | 0.028552 mV | 0.079295 | +0.0507 | 1.09 | 0.047 | converged |
 | convert | convert_corners | fast | 0.001 | 0 LSB | 0 | +0 | 1.5 | 0.000 | converged |

@@ -14,7 +14,7 @@ ff_hot_low keeps the fast corner's low resistors and capacitors, so it differs f
 
 `make crossings` calls `signoff sim design/crossings.toml BENCH --corner ff_hot_low,ff_high_rc,ss_low_rc -j 2 --out build/crossings/BENCH` for comparator, dac_settling, sampler, headroom, startup and convert, and runs headroom once more at every crossing and at tt, slow and fast, each at -40, 27 and 85 °C, into `build/crossings/headroom_temperatures`. A run's folder is `build/crossings/BENCH/spec/BENCH/CORNER`, with `_temp_T` added where a row or the sweep sets the temperature. The target goes on past a failed run and fails at the end. Convert took about 4 minutes a crossing.
 
-The figures below come from the third `make crossings`, on commit 1fb9c98, after the energy work cut the preamp, the bias, the strings and the logic's clocks. The capacitor array is extracted from its layout in the dac_settling, sampler and convert runs, and every other block is on its schematic. The second run (commit 056d0e1 for the blocks, 31a0aaa for the array) found every row held with the 80 µA preamp and the 10 µA bias. Its comparator was slowest at ss_low_rc and 85 °C, at 3.36 ns, and its tail had 0.164 V of headroom at ss_low_rc and -40 °C.
+The figures below come from the third `make crossings`, on commit 1fb9c98, after the energy work cut the preamp, the bias, the strings and the logic's clocks. The comparator, dac_settling and startup tables come from the same `signoff sim` lines run again on commit 3ccac84, once the settling bench held each step for 4 µs and the preamp's bias line had its 8 pF to vdd. Because the crossings' configuration includes the converter's, those runs also took each crossing at 1.62 V for the low-supply rows, which adds ff_high_rc at 1.62 V to the three crossings (every row held there too). The sampler, headroom and converter tables were not run again. The capacitor array is extracted from its layout in the dac_settling, sampler and convert runs, and every other block is on its schematic. The second run (commit 056d0e1 for the blocks, 31a0aaa for the array) found every row held with the 80 µA preamp and the 10 µA bias. Its comparator was slowest at ss_low_rc and 85 °C, at 3.36 ns, and its tail had 0.164 V of headroom at ss_low_rc and -40 °C.
 
 ## Results
 
@@ -28,34 +28,36 @@ Every row held at every crossing.
 | ff_hot_low | 85 °C | 1.74 | 33.3 | comparator/spec/comparator/ff_hot_low_temp_85 |
 | ff_high_rc | -40 °C | 0.42 | 18.0 | comparator/spec/comparator/ff_high_rc_temp_-40 |
 | ff_high_rc | 85 °C | 0.46 | 24.3 | comparator/spec/comparator/ff_high_rc_temp_85 |
-| ss_low_rc | -40 °C | 3.17 | 25.7 | comparator/spec/comparator/ss_low_rc_temp_-40 |
-| ss_low_rc | 85 °C | 3.39 | 35.5 | comparator/spec/comparator/ss_low_rc_temp_85 |
+| ss_low_rc | -40 °C | 3.20 | 25.7 | comparator/spec/comparator/ss_low_rc_temp_-40 |
+| ss_low_rc | 85 °C | 3.40 | 35.5 | comparator/spec/comparator/ss_low_rc_temp_85 |
 
 Every strobe decided correctly (wrong_decisions = 0).
 
-**DAC settling** (msb_settling, at most 1.17 mV; bridge_floor, at least -100 mV)
+**DAC settling** (msb_settling, at most 1.17 mV; bridge_floor, at least -100 mV; settled_reference, at most 0.117 mV)
 
-| Crossing | Temperature | MSB error (mV) | Lowest y (mV) | Run (extracted array) |
-|---|---|---|---|---|
-| ff_hot_low | -40 °C | 0.373 | -54.3 | dac_settling/spec/dac_settling/ff_hot_low_temp_-40 |
-| ff_hot_low | 85 °C | 0.221 | -51.8 | dac_settling/spec/dac_settling/ff_hot_low_temp_85 |
-| ff_high_rc | -40 °C | 0.047 | -71.9 | dac_settling/spec/dac_settling/ff_high_rc_temp_-40 |
-| ff_high_rc | 85 °C | 0.686 | -69.0 | dac_settling/spec/dac_settling/ff_high_rc_temp_85 |
-| ss_low_rc | -40 °C | 0.419 | -51.3 | dac_settling/spec/dac_settling/ss_low_rc_temp_-40 |
-| ss_low_rc | 85 °C | 0.173 | -48.2 | dac_settling/spec/dac_settling/ss_low_rc_temp_85 |
+| Crossing | Temperature | MSB error (mV) | Lowest y (mV) | Reference drift (mV) | Run (extracted array) |
+|---|---|---|---|---|---|
+| ff_hot_low | -40 °C | 0.583 | -52.2 | 0.049 | dac_settling/spec/dac_settling/ff_hot_low_temp_-40 |
+| ff_hot_low | 85 °C | 0.601 | -50.5 | 0.023 | dac_settling/spec/dac_settling/ff_hot_low_temp_85 |
+| ff_high_rc | -40 °C | 0.229 | -71.1 | 0.028 | dac_settling/spec/dac_settling/ff_high_rc_temp_-40 |
+| ff_high_rc | 85 °C | 0.673 | -69.5 | 0.034 | dac_settling/spec/dac_settling/ff_high_rc_temp_85 |
+| ss_low_rc | -40 °C | 0.572 | -50.1 | 0.050 | dac_settling/spec/dac_settling/ss_low_rc_temp_-40 |
+| ss_low_rc | 85 °C | 0.511 | -46.8 | 0.012 | dac_settling/spec/dac_settling/ss_low_rc_temp_85 |
+
+The error is the step down at -40 °C and the step up at 85 °C, each read 12 ns after START against vx - refn at the end of the bench's 4 µs hold, and the drift is that reference's movement over the hold's last microsecond.
 
 **Bias start-up** (bias_startup, at most 10 µs)
 
 | Crossing | Temperature | Settling (µs) | Bias current (µA) | Run (schematic) |
 |---|---|---|---|---|
-| ff_hot_low | -40 °C | 1.79 | 2.32 | startup/spec/startup/ff_hot_low_temp_-40 |
-| ff_hot_low | 85 °C | 1.64 | 3.15 | startup/spec/startup/ff_hot_low_temp_85 |
-| ff_high_rc | -40 °C | 1.57 | 1.89 | startup/spec/startup/ff_high_rc_temp_-40 |
-| ff_high_rc | 85 °C | 1.64 | 2.43 | startup/spec/startup/ff_high_rc_temp_85 |
-| ss_low_rc | -40 °C | 2.02 | 2.44 | startup/spec/startup/ss_low_rc_temp_-40 |
-| ss_low_rc | 85 °C | 1.80 | 3.32 | startup/spec/startup/ss_low_rc_temp_85 |
+| ff_hot_low | -40 °C | 5.64 | 2.32 | startup/spec/startup/ff_hot_low_temp_-40 |
+| ff_hot_low | 85 °C | 4.94 | 3.15 | startup/spec/startup/ff_hot_low_temp_85 |
+| ff_high_rc | -40 °C | 6.11 | 1.89 | startup/spec/startup/ff_high_rc_temp_-40 |
+| ff_high_rc | 85 °C | 5.98 | 2.43 | startup/spec/startup/ff_high_rc_temp_85 |
+| ss_low_rc | -40 °C | 5.71 | 2.44 | startup/spec/startup/ss_low_rc_temp_-40 |
+| ss_low_rc | 85 °C | 4.88 | 3.32 | startup/spec/startup/ss_low_rc_temp_85 |
 
-The settling figure is the 100 ns ramp's. The 100 µs ramp was already inside the band when it ended, at every crossing. Start-up takes longer than with the 10 µA bias (0.19 to 0.27 µs) because vbp now drives the preamp tail's L 4 µm gates from 1.2 µA.
+The settling figure is the 100 ns ramp's. The 100 µs ramp was already inside the band when it ended, at every crossing. Start-up took 1.6 to 2.0 µs before the preamp's 8 pF went on vbp, which the bias charges through the same 170 kΩ that sets the recovery of its kick (failure log).
 
 **Sampler** (no row)
 
@@ -86,9 +88,10 @@ The settling figure is the 100 ns ramp's. The 100 µs ramp was already inside th
 
 ## Where the crossings cost margin
 
-- The comparator is slowest at ss_low_rc and 85 °C, at 3.39 ns against 2.79 ns at the slow corner, the least margin found (0.61 ns). The low resistors raise the constant-gm bias current, and the preamp's output, which is the latch's input common mode, sits higher, which leaves the PMOS-input latch less gate drive.
+- The comparator is slowest at ss_low_rc and 85 °C, at 3.40 ns against 2.62 ns at the slow corner, the least margin found (0.60 ns). The low resistors raise the constant-gm bias current, and the preamp's output, which is the latch's input common mode, sits higher, which leaves the PMOS-input latch less gate drive.
 - The preamp tail has its least headroom at ss_low_rc and -40 °C, 0.049 V above Vdsat against 0.087 V at slow, because its L 4 µm fingers need about 0.19 V of Vdsat at the low resistors' current. No row holds it. The comparator and the converter still decide correctly there.
 - The output pole is slowest at ff_high_rc, 1.47 ns at 85 °C, where the high resistors raise the loads. preamp_pole holds the slow corner at 85 °C (1.42 ns), so this crossing takes 0.04 ns more than the row sees.
+- The MSB step is largest at ff_high_rc and 85 °C, 0.67 mV for the step up against 0.58 mV at the slow corner, where the high capacitors slow the array.
 - Low supply costs the comparator more than anything else on ff. ff_hot_low decides in 1.74 ns against 0.51 ns at the fast corner.
 - The sampler's largest time constant on the extracted array is 0.203 ns at ff_high_rc, and its spread over the input range 0.036 ns, well inside the 0.3 ns that case R1 of the design review allows.
 
@@ -121,4 +124,4 @@ Runs (schematic) are `build/crossings/headroom_temperatures/spec/headroom/CORNER
 
 ## Rows
 
-`at` can set the supply and the temperature but not the resistor and capacitor corner. ff_hot_low is the fast corner at vdd = 1.62 V, so CI holds it by three project rows of `signoff/gansa.toml` at the fast corner with `at = {vdd = 1.62}` at both temperature ends: comparator_low_supply, msb_settling_low_supply and bias_startup_low_supply. The whole converter at that crossing stays here, because it would add about 4 core-minutes to CI and held with no error. ff_high_rc and ss_low_rc can only be run here.
+`at` can set the supply and the temperature but not the resistor and capacitor corner. ff_hot_low is the fast corner at vdd = 1.62 V, so CI holds it by project rows of `signoff/gansa.toml` at the fast corner with `at = {vdd = 1.62}` at both temperature ends: comparator_low_supply, msb_settling_low_supply, settled_reference_low_supply and bias_startup_low_supply. The two settling rows also hold typical transistors at 1.62 V. The whole converter at that crossing stays here, because it would add about 4 core-minutes to CI and held with no error. ff_high_rc and ss_low_rc can only be run here.
