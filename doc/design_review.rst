@@ -325,7 +325,7 @@ Found while cross-checking
      - Answered by
      - Last result
    * - E2
-     - An input 0.2 V under ground at the 1.98 V supply puts 2.18 V across the sampling PMOS (gate to input, whole hold), the vref switches and two bootstrap devices (while tracking), against the 1.98 V that any device sees in range
+     - An input 0.2 V under ground at the 1.98 V supply puts 2.18 V across the sampling PMOS (gate to input, whole hold), the vref switches and two bootstrap devices (while tracking)
      - medium
      - Not made: the datasheet limits the input to vdd - 1.98 V to 1.6 V, so it must be clamped outside the macro at the highest supply. A redesign that keeps every 1.8 V gate off vdd against vin is proposed in the failure log
      - overrange bench (rows overrange_clipping and overrange_recovery); a copy of its deck that saves the input side's nodes

@@ -10,7 +10,7 @@ Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vref | input | 1.2 V reference |
-| vin | input | 0 to 1.2 V, single-ended; converted without harm from vdd - 1.98 V to 1.6 V (Inputs outside the range) |
+| vin | input | 0 to 1.2 V, single-ended; codes clip and recover from vdd - 1.98 V to 1.6 V (Inputs outside the range) |
 | clk | input | 26 MHz, 45 to 55 % duty |
 | rst_n | input | reset, asserted asynchronously, released through two flip-flops on clk |
 | trim[5:0] | input | offset trim, sign-magnitude, trim[5] is the sign |
@@ -29,7 +29,7 @@ Every edge is a rising clock edge except the comparator strobe, which is the fal
 | 3 | START falls: MSB plate to vref, every other plate to ground. Bit 8 is decided on the falling edge |
 | 4 to 11 | Each edge loads the last decision and sets the next trial bit |
 
-After reset is released the first frame is converted but not marked valid. The first valid code appears on the 28th rising edge after release.
+After reset is released the first frame is converted but not marked valid. The first valid code appears on the 28th rising edge after release. Vcom and the trim taps charge through their strings for several microseconds after vref is applied, and codes converted before then, valid ones included, are wrong, so rst_n should be held low, or the codes set aside, for that time.
 
 ## Performance
 
@@ -115,7 +115,7 @@ The preamp's tail is 22 bias units of 1.2 µA, with 49 kΩ loads that keep its g
 
 An input outside 0 to 1.2 V clips: 0.2 V under ground converts to code 0 and 1.4 V to code 511 at tt, slow and fast, and the frames that follow (code centres 255, 256, 509 and 0) convert without error, as does the frame that is converting when the input falls under ground (rows overrange_clipping and overrange_recovery, whole converter on transistors). While the input is 0.2 V under ground, the converter returns 2.1 to 2.4 µA on average to the input source over the frame. Nearly all of it is the charge that the plates bring from the last code, in a peak of 1.5 to 2.0 mA through the bench's 100 Ω as tracking starts. It draws 0.06 to 0.14 µA more from ground than a frame at code 0, with a peak of 0.23 to 0.31 mA when the plates are pulled up from under ground as the conversion starts. Once every gate has settled the difference is under 0.01 µA, so the forward-biased junctions on vin inject no current worth counting into the substrate. The over-range frames kick Vcom to about 0.51 and 0.70 V, against about ±40 mV in range (a copy of the overrange deck that saves vcom), and the codes after them are still right. The currents and the Vcom kicks of this section come from copies of the overrange deck run before the energy work, at commit 7ba2c86, and were not run again since the Vcom string and the preamp changed; the two rows are from the CI run.
 
-The input range that the converter survives is vdd - 1.98 V to 1.6 V. Under ground, the sampling PMOS (for the whole conversion) and the vref switches and two bootstrap devices (while tracking) each have one terminal on vin and the other driven to vdd, so they see vdd - vin: 2.18 V at -0.2 V and the 1.98 V supply, more than the 1.98 V that any device sees in range (a copy of the overrange deck at fast that saves the input side's nodes, commit 7ba2c86 with the bench added). At the highest supply the input must therefore be clamped at ground outside the macro, and at 1.8 V it may go to -0.18 V. Below -0.3 V the n+ junctions on vin leave the kit's model range. Over the reference, no gate or channel holds more than 1.98 V up to 1.6 V (the bootstrap's discharge device holds 1.88 V), and the plate switches' drains are forward biased into their vref well by the input's excess over vref, by the kit's model about 0.3 nA at 1.4 V and 35 nA at 1.6 V at ff and 85 °C (an operating point of the device alone). The limits used are those of the SkyWater SKY130 PDK documentation (Device Details): 1.95 V across the 1.8 V devices, which the specification's 1.98 V supply already reaches, and 5 V across a MIM.
+Codes clip and recover for inputs from vdd - 1.98 V to 1.6 V. Under ground, the sampling PMOS (for the whole conversion) and the vref switches and two bootstrap devices (while tracking) each have one terminal on vin and the other driven to vdd, so they see vdd - vin: 2.18 V at -0.2 V and the 1.98 V supply (a copy of the overrange deck at fast that saves the input side's nodes, commit 7ba2c86 with the bench added). At the highest supply the input must therefore be clamped at ground outside the macro, and at 1.8 V it may go to -0.18 V. Below -0.3 V the n+ junctions on vin leave the kit's model range. Over the reference, the plate switches' drains are forward biased into their vref well by the input's excess over vref, by the kit's model about 0.3 nA at 1.4 V and 35 nA at 1.6 V at ff and 85 °C (an operating point of the device alone). In range too, the series NMOS of each plate decoder's ref_gate NAND holds more than vdd from drain to source for part of every frame, because the node inside the stack is left under ground when START rises, and the bootstrap's discharge device sees short peaks above vdd when START falls. The limits used are those of the SkyWater SKY130 PDK documentation (Device Details): 1.95 V across the 1.8 V devices, which the specification's 1.98 V supply already reaches, and 5 V across a MIM.
 
 ## Noise
 

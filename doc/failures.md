@@ -151,7 +151,7 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 
 ## Input side overstressed by an input under ground
 
-- Seen: the overrange bench at fast (ff, 1.98 V, 85 °C) with the input at -0.2 V, in a copy of its deck that saves the input side's nodes, held 2.18 V between gate and input of the six sampling PMOS for the whole hold (346 ns a frame), and the same between gate and plate of the six vref switches and across the bootstrap's XMPG and XMNG for the whole tracking phase (154 ns). The supply puts at most 1.98 V on any device for inputs in range. At -0.3 V these held 2.28 V and the sampling NMOS gates 2.04 V. Every code was right at -0.2 V at tt, slow and fast (`signoff sim` of the overrange bench, commit 7ba2c86 with the bench added, extracted array).
+- Seen: the overrange bench at fast (ff, 1.98 V, 85 °C) with the input at -0.2 V, in a copy of its deck that saves the input side's nodes, held 2.18 V between gate and input of the six sampling PMOS for the whole hold (346 ns a frame), and the same between gate and plate of the six vref switches and across the bootstrap's XMPG and XMNG for the whole tracking phase (154 ns). At -0.3 V these held 2.28 V and the sampling NMOS gates 2.04 V. Every code was right at -0.2 V at tt, slow and fast (`signoff sim` of the overrange bench, commit 7ba2c86 with the bench added, extracted array).
 - Cause: each of these gates or drains is driven to vdd while the other terminal follows vin, so it sees vdd - vin, more than the supply as soon as vin is under ground.
 - Fix: not made. The datasheet states the input's absolute range as vdd - 1.98 V to 1.6 V, so an input under ground must be clamped outside the macro at the highest supply. A redesign would keep every 1.8 V gate off vdd against vin, for example by dropping the sampling PMOS (the bootstrapped NMOS keeps about 0.9 vdd of drive at every input) and cascoding the vref switches and XMPG and XMNG. None of it has been simulated.
 
