@@ -109,7 +109,7 @@ The supply design bench runs the same frame with every block on an ammeter of it
 | vdd in all | | at most 42 (row energy_vdd) | 110.26 | 38.10 |
 | vref in all | | at most 9 (row energy_vref) | 32.02 | 8.88 |
 
-The preamp's tail is 22 bias units of 1.2 µA, with 49 kΩ loads that keep its gain at 6.4 to 7.5 over the corners and temperatures and its output common mode as before. Its pair is 30/0.24, and 12 fF on each output band-limits its noise to 191 µV at typical with a pole of 1.42 ns at slow and 85 °C (rows preamp_noise and preamp_pole). The tail's gate is never switched. The logic clocks each group of flip-flops only on the edges that move it, through the kit's integrated clock gate, and the Vcom and tap strings are high_po at W 0.35 µm, 212 kΩ and 1.27 MΩ. The breakdown was run with xhigh_po strings of the same resistance, which were replaced because they led ngspice to false operating points. Vcom's decoupling was doubled to 16 pF: near Nyquist at slow the kick left on Vcom at the sampling instant spans 47.9 mV where it spanned 79 mV, and the tracking second harmonic is -68.4 dBc against -63.6 dBc (`make distortion` at commit 040902b, extracted array).
+The preamp's tail is 22 bias units of 1.2 µA, with 49 kΩ loads that keep its gain at 6.4 to 7.5 over the corners and temperatures and its output common mode as before. Its pair is 30/0.24, and 12 fF on each output band-limits its noise to 191 µV at typical with a pole of 1.42 ns at slow and 85 °C (rows preamp_noise and preamp_pole). The tail's gate is never switched, and 8 pF of gate from vbp to vdd holds it through the MSB step, whose kick on the bias line the bias would otherwise restore only over a microsecond (failure log). The logic clocks each group of flip-flops only on the edges that move it, through the kit's integrated clock gate, and the Vcom and tap strings are high_po at W 0.35 µm, 212 kΩ and 1.27 MΩ. The breakdown was run with xhigh_po strings of the same resistance, which were replaced because they led ngspice to false operating points. Vcom's decoupling was doubled to 16 pF: near Nyquist at slow the kick left on Vcom at the sampling instant spans 47.9 mV where it spanned 79 mV, and the tracking second harmonic is -68.4 dBc against -63.6 dBc (`make distortion` at commit 040902b, extracted array).
 
 ## Inputs outside the range
 
