@@ -195,13 +195,13 @@ Cases of the review's third round, held against the converter as signed off, wit
      - medium
      - Cheaper trim and model benches with every corner, sample and row kept; 25 minutes for the 9-bit configurations with the energy work
      - CI wall time in the README
-     - Met: the clean-clone CI at commit b8d852d took 1205 s on 8 cores with both configurations at SIGNOFF PASS, 129.8 core-minutes (README's bench table). The trim bench reads about 40 frames a sample in place of 67 and the model's front-end deck takes 1 ns steps, with every corner, sample and row kept and both benches' convergence checks rerun (accuracy note). The run before it, at commit ed91151, failed on the window bench after 1775 s of the converter's spec check, with a design run beside it (failure log)
+     - Met: the clean-clone CI at commit c2a3b80 took 971 s on 8 cores with both configurations at SIGNOFF PASS, 104.3 core-minutes (README's bench table). The trim bench reads about 40 frames a sample in place of 67 and the model's front-end deck takes 1 ns steps, with every corner, sample and row kept and both benches' convergence checks rerun (accuracy note)
    * - F4
      - 284 fJ a conversion step against about 85 fJ for the open SKY130 9-bit peer
      - medium
      - The plan's energy budget: preamp at most 26 µA, bias at most 3 µA, logic, clock, latch, drivers and bootstrap at most 12 µA, Vcom string at most 6 µA, tap string at most 1 µA
      - supply design bench (``make supply-blocks``); project rows energy_vdd (at most 42 µA) and energy_vref (at most 9 µA) at tt; every other row at every corner with its samples; ``make crossings``
-     - Met: 38.1 µA from vdd and 8.86 µA from vref at tt, 79.2 µW and 94 fJ a conversion step with the model's median SNDR of 54.24 dB; energy_vdd and energy_vref met, and every other row at every corner with its samples (clean-clone CI at commit b8d852d, extracted array). By block (``make supply-blocks`` at commit 1fb9c98): preamp 25.40 µA, bias 2.45 µA, logic, clock, latch, drivers and bootstrap 10.25 µA, Vcom string 5.66 µA, tap string 0.94 µA, against 81.66, 10.66, 17.94, 19.82 and 9.95 µA before (commit 217b29f). ``make crossings`` at commit 1fb9c98 held every row at the three crossings (crossings note). The stretch of 85 fJ is not reached
+     - Met: 38.1 µA from vdd and 8.86 µA from vref at tt, 79.2 µW and 94 fJ a conversion step with the model's median SNDR of 54.22 dB; energy_vdd and energy_vref met, and every other row at every corner with its samples (clean-clone CI at commit c2a3b80, extracted array). By block (``make supply-blocks`` at commit 1fb9c98): preamp 25.40 µA, bias 2.45 µA, logic, clock, latch, drivers and bootstrap 10.25 µA, Vcom string 5.66 µA, tap string 0.94 µA, against 81.66, 10.66, 17.94, 19.82 and 9.95 µA before (commit 217b29f). ``make crossings`` at commit 1fb9c98 held every row at the three crossings (crossings note). The stretch of 85 fJ is not reached
    * - F5
      - Transistor benches at ngspice's default reltol, while three rows are read in fractions of a millivolt
      - high
@@ -237,13 +237,13 @@ Cases of the review's fourth round. Each was fixed in the plan. The energy work 
      - high
      - The taps keep a quiet string of their own, now 0.94 µA; the Vcom string is 5.7 µA and its decoupling is raised from 8 to 16 pF
      - energy rows with the SNDR rows; ``make distortion`` at slow
-     - Met: the taps have a string of their own at 0.94 µA and the Vcom string takes 5.66 µA with 16 pF. Near Nyquist at slow the Vcom kick at the sampling instant spans 47.9 mV (79 mV before) and the tracking second harmonic is -68.4 dBc (-63.6 dBc before); at tt -76.8 dBc (``make distortion`` at commit 040902b, extracted array). The SNDR rows hold at 53.63 dB at worst over 30 samples (clean-clone CI at commit b8d852d)
+     - Met: the taps have a string of their own at 0.94 µA and the Vcom string takes 5.66 µA with 16 pF. Near Nyquist at slow the Vcom kick at the sampling instant spans 47.9 mV (79 mV before) and the tracking second harmonic is -68.4 dBc (-63.6 dBc before); at tt -76.8 dBc (``make distortion`` at commit 040902b, extracted array). The SNDR rows hold at 53.62 dB at worst over 30 samples (clean-clone CI at commit c2a3b80)
    * - G2
      - A 20 µA preamp cannot hold its noise and pole, and a slow pole is seen by neither the comparator bench nor the bit-window row
      - high
      - Preamp at 25 µA with loads raised to keep its gain and common mode; the window bench also reads the preamp's output referred to its input at the bit-8 and bit-7 strobes, and the bit_window row holds the worst of that and the residue at vx
      - project rows preamp_noise (at most 200 µV at tt), preamp_pole (at most 1.5 ns at slow and 85 °C) and bit_window
-     - Met: preamp at 25.4 µA with a pair of 30/0.24, not the planned wider pair, which made the pole too slow (failure log). Noise 191 µV at tt against 200 µV, pole 1.42 ns at slow and 85 °C against 1.5 ns; the window bench's worst of residue and preamp output at the bit-8 and bit-7 strobes is 0.071 mV against 1.17 mV (clean-clone CI at commit b8d852d, extracted array, routed logic). The major carry's transistor DNL at slow, run again, is -0.201 LSB without mismatch and -0.330 and -0.198 LSB at samples 1 and 2 (``make transitions`` rows at slow, commit 1fb9c98; transition note)
+     - Met: preamp at 25.4 µA with a pair of 30/0.24, not the planned wider pair, which made the pole too slow (failure log). Noise 191 µV at tt against 200 µV, pole 1.42 ns at slow and 85 °C against 1.5 ns; the window bench's worst of residue and preamp output at the bit-8 and bit-7 strobes is 0.073 mV against 1.17 mV (clean-clone CI at commit c2a3b80, extracted array, routed logic). The major carry's transistor DNL at slow, run again, is -0.201 LSB without mismatch and -0.330 and -0.198 LSB at samples 1 and 2 (``make transitions`` rows at slow, commit 1fb9c98; transition note)
    * - G3
      - The 10-bit trim range would be three times short with the 9-bit's taps
      - high
@@ -309,7 +309,7 @@ Found while building the model
      - high
      - Track order chosen from 48 extracted orders, bridge drawn 0.2 fF above its formula to centre the carries over the corners; p8 brought to the others' coupling by stubs under the vx bar (E6)
      - rows dnl_high and dnl_low at every corner with ten samples; project row seam_dnl
-     - Met: DNL within -0.318 and +0.424 LSB (clean-clone CI at commit b8d852d, model with parameters from the extracted array). The bit-7 carry is still 0.12 LSB heavy at fast
+     - Met: DNL within -0.258 and +0.455 LSB (clean-clone CI at commit c2a3b80, model with parameters from the extracted array). The bit-7 carry is still 0.12 LSB heavy at fast, and the +0.455 LSB is that carry at fast sample 2
 
 Found while cross-checking
 --------------------------
@@ -355,16 +355,22 @@ Found in the energy work
      - high
      - Mirror devices and tail fingers at L 4 µm, out of weak inversion
      - model bench at slow with ten samples (its comparator deck); row comparator_decision
-     - Met: over 30 seeds at slow the common mode's sigma fell from 60 to 20 mV (operating points of the bias and preamp), the model bench at slow ran all ten samples, and comparator_decision is at most 2.61 ns (clean-clone CI at commit b8d852d)
+     - Met: over 30 seeds at slow the common mode's sigma fell from 60 to 20 mV (operating points of the bias and preamp), the model bench at slow ran all ten samples, and comparator_decision is at most 2.62 ns (clean-clone CI at commit c2a3b80)
    * - E5
      - With a third of the current, a full-scale step left the pair's common source and its well moving through the MSB settling window, and refn, floating behind the pair's gate, followed them: msb_settling 1.8 to 2.4 mV at fast and at tt and 85 °C
      - high
      - Pair halved to 30/0.24 with 1 pF from its well to vs; 12 fF on each output and the tail at 22 bias units to hold the noise that the smaller pair had raised (failure log, three attempts before the fix)
      - rows msb_settling (both configurations) and msb_settling_low_supply; project rows preamp_noise and preamp_pole
-     - Met: msb_settling at most 0.52 mV and msb_settling_low_supply at most 0.37 mV, preamp_noise 191 µV, preamp_pole 1.42 ns (clean-clone CI at commit b8d852d, extracted array); cdac's own msb_settling met in the same run
+     - The fall and rise within 36 ns were cured, but a slower tail remained (E7). preamp_noise 191 µV and preamp_pole 1.42 ns (clean-clone CI at commit c2a3b80)
    * - E6
      - The major carry is light by about 0.2 LSB at every corner from p8's smaller coupling to vx (E1), which the earlier draws of the mismatch had hidden: once the energy work changed the order of the draws, a die at tt read -0.485 LSB at code 255
      - high
      - p8's track in the two outer core columns reaches a 5 µm metal2 stub under the vx bar, 0.267 fF in all
      - rows dnl_high and dnl_low at every corner with ten samples; ``signoff extract``
-     - Met: without mismatch the major carry is +0.003, -0.049 and +0.079 LSB at tt, slow and fast by the model's weights, where it was -0.20, -0.22 and -0.16 (commit 1981256). Over 30 samples DNL is within -0.318 and +0.424 LSB (clean-clone CI at commit b8d852d). On the transistors at slow the carry reads 0.10 to 0.15 LSB narrower than in the model (transition note)
+     - Met: without mismatch the major carry is +0.003, -0.049 and +0.079 LSB at tt, slow and fast by the model's weights, where it was -0.20, -0.22 and -0.16 (commit 1981256). Over 30 samples the major carry's DNL is within -0.18 and +0.39 LSB (clean-clone CI at commit c2a3b80). On the transistors at slow the carry reads 0.10 to 0.15 LSB narrower than in the model (transition note)
+   * - E7
+     - Full-scale MSB step at 1.62 V and -40 °C: the tail, near triode, kicks vbp for a microsecond; 1.29 to 1.99 mV against the settled value
+     - high
+     - 8 pF of gate from vbp to vdd
+     - settling rows read after a 4 µs hold
+     - Met: at most 0.63 mV, start-up at most 6.7 µs (clean-clone CI at commit c2a3b80)

@@ -20,70 +20,72 @@ Gansa is a 9-bit, 2 MS/s single-ended charge-redistribution SAR ADC hard macro w
 
 ## Results
 
-Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit b8d852d, 26 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it, and every other block is on its schematic with junction areas, so signoff's "on the schematic" is left out of the status. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench). Ranges run over the corners, temperatures and samples of each row.
+Figures from the whole `signoff run` of `signoff/cdac.toml` and `signoff/gansa.toml` in CI (`.ci/run`, empty HOME) on a clean clone of commit c2a3b80, 26 December 2026, with every bench at the tolerance that its convergence check chose (`doc/accuracy.md`). The capacitor array (units, bridge, plate switches, samplers and y switch) is simulated from its extracted layout, capacitance only, in every bench that holds it, and every other block is on its schematic with junction areas, so signoff's "on the schematic" is left out of the status. The window bench runs the logic as the flow routed it, as kit cells on transistors with each net's routed wire capacitance. The model rows come from the real-number model with parameters measured on those transistors at the same corner and sample. Both configurations end SIGNOFF PASS: every row met, DRC clean, LVS match, and the four planted faults caught (the bridge's plates swapped, caught by LVS; the bridge left at one unit, caught by the model's DNL; the latch tail at minimum width, caught by the comparator row; an index slip in the SAR register's OR chain, caught by the logic bench). Ranges run over the corners, temperatures and samples of each row.
 
 | Row | Limit | Result | Worst at | Source | Status |
 |---|---|---|---|---|---|
 | convert_typical | at most 1.5 | 0 LSB | tt | extracted array | met |
 | convert_corners | at most 1.5 | 0 LSB | tt | extracted array | met |
-| comparator_decision | at most 4 | 0.44766 to 2.6133 ns | slow temp=-40 | schematic | met |
-| msb_settling | at most 1.17 | 0.0227 to 0.5157 mV | tt temp=85 | extracted array | met |
-| supply_current | at most 300 | 38.09 uA | tt | extracted array | met |
+| comparator_decision | at most 4 | 0.44758 to 2.6238 ns | slow temp=-40 | schematic | met |
+| msb_settling | at most 1.17 | 0.1397 to 0.6282 mV | tt temp=85 | extracted array | met |
+| supply_current | at most 300 | 38.097 uA | tt | extracted array | met |
 | reference_current | no limit | 8.8574 uA | tt | extracted array | measured (stretch) |
-| bias_startup | at most 10 | 1.3956 to 2.2898 us | slow temp=-40 | schematic | met |
-| residual_offset | at most 1.5 | 0.0869 to 0.3807 LSB | tt sample 5 | extracted array | met |
-| sndr | at least 49.9 | 53.635 to 54.426 dB | fast sample 10 | model | met |
-| sndr_typical | at least 52 | 53.821 to 54.338 dB | tt sample 10 | model | met (stretch) |
-| dnl_high | at most 0.5 | 0.106 to 0.4242 LSB | fast sample 10 | model | met |
-| dnl_low | at least -0.5 | -0.3182 to -0.1211 LSB | slow sample 10 | model | met |
-| inl_high | at most 1 | 0.0911 to 0.2901 LSB | slow sample 10 | model | met |
-| inl_low | at least -1 | -0.3148 to -0.1033 LSB | tt sample 10 | model | met |
-| inl_ideal | no limit | -3.1515 to 2.8939 LSB | tt sample 1 | model | measured (stretch) |
+| bias_startup | at most 10 | 5.0798 to 6.6706 us | slow temp=-40 | schematic | met |
+| residual_offset | at most 1.5 | 0.052 to 0.3635 LSB | fast sample 1 | extracted array | met |
+| sndr | at least 49.9 | 53.618 to 54.362 dB | fast sample 2 | model | met |
+| sndr_typical | at least 52 | 53.683 to 54.362 dB | tt sample 2 | model | met (stretch) |
+| dnl_high | at most 0.5 | 0.1063 to 0.4547 LSB | fast sample 2 | model | met |
+| dnl_low | at least -0.5 | -0.2576 to -0.121 LSB | slow sample 8 | model | met |
+| inl_high | at most 1 | 0.0826 to 0.3639 LSB | fast sample 2 | model | met |
+| inl_low | at least -1 | -0.3036 to -0.1117 LSB | fast sample 2 | model | met |
+| inl_ideal | no limit | -4.1364 to 2.8788 LSB | tt sample 1 | model | measured (stretch) |
 | model_agreement | at most 1 | 0 LSB | tt | model and extracted array | met |
 | logic_bench | at most 0 | 0 | tt | RTL on the ideal model | met |
 | logic_reset | at most 0 | 0 | tt | RTL in Icarus | met |
 | logic_setup_slack | at least 0 | 0.3533 ns | tt | routed logic | met |
 | logic_hold_slack | at least 0 | 0.2278 ns | tt | routed logic | met |
 | logic_routing | at most 0 | 0 | tt | routed logic | met |
-| bridge_floor (project) | at least -100 | -63.066 to -57.118 mV | slow temp=-40 | extracted array | met |
-| bit_window (project) | at most 1.17 | 0.036154 to 0.070977 mV | slow temp=-40 | extracted array, routed logic | met |
+| bridge_floor (project) | at least -100 | -61.616 to -56.593 mV | slow temp=-40 | extracted array | met |
+| settled_reference (project) | at most 0.117 | 0.0038 to 0.0419 mV | slow temp=-40 | extracted array | met |
+| settled_reference_low_supply (project) | at most 0.117 | 0.0102 to 0.0489 mV | fast temp=-40 vdd=1.62 | extracted array | met |
+| bit_window (project) | at most 1.17 | 0.034405 to 0.073171 mV | slow temp=-40 | extracted array, routed logic | met |
 | preamp_pole (project) | at most 1.5 | 1.423 ns | slow temp=85 | schematic | met |
 | preamp_noise (project) | at most 200 | 191.09 uV | tt | schematic | met |
-| energy_vdd (project) | at most 42 | 38.09 uA | tt | extracted array | met |
+| energy_vdd (project) | at most 42 | 38.097 uA | tt | extracted array | met |
 | energy_vref (project) | at most 9 | 8.8574 uA | tt | extracted array | met |
-| trim_step (project) | at least 0.54, at most 0.66 | 0.5776 to 0.6304 mV | slow sample 1 | extracted array | met |
-| bridge_seam (project) | at least -0.25, at most 0.25 | 0.019622 to 0.11886 LSB | slow | extracted array | met |
+| trim_step (project) | at least 0.54, at most 0.66 | 0.5767 to 0.6237 mV | slow sample 1 | extracted array | met |
+| bridge_seam (project) | at least -0.25, at most 0.25 | 0.01979 to 0.11983 LSB | slow | extracted array | met |
 | seam_dnl (project) | at most 0.5 | 0.1365 LSB | tt | model | met |
 | overrange_recovery (project) | at most 1.5 | 0 LSB | tt | extracted array | met |
 | overrange_clipping (project) | at most 1.5 | 0 LSB | tt | extracted array | met |
-| comparator_low_supply (project) | at most 4 | 1.5985 to 1.7431 ns | fast temp=85 vdd=1.62 | schematic | met |
-| msb_settling_low_supply (project) | at most 1.17 | 0.222 to 0.3723 mV | fast temp=-40 vdd=1.62 | extracted array | met |
-| bias_startup_low_supply (project) | at most 10 | 1.6446 to 1.7918 us | fast temp=-40 vdd=1.62 | schematic | met |
+| comparator_low_supply (project) | at most 4 | 1.6028 to 1.7448 ns | fast temp=85 vdd=1.62 | schematic | met |
+| msb_settling_low_supply (project) | at most 1.17 | 0.5544 to 0.6255 mV | tt temp=85 vdd=1.62 | extracted array | met |
+| bias_startup_low_supply (project) | at most 10 | 4.9416 to 5.6395 us | fast temp=-40 vdd=1.62 | schematic | met |
 
 The datasheet, `doc/datasheet.md`, has every row's min, typical and max, the offset before and after trim, the noise estimates, the spectrum and linearity plots, the power by block and the figure of merit, 94 fJ a conversion step at typical against the 105 fJ of the plan's budget and about 85 fJ for the open SKY130 9-bit peer.
 
-The whole CI run took 1205 s (20.1 minutes) on 8 cores, under the 25 minutes that the plan allows for both 9-bit configurations, with nothing else running on the machine. The trim bench now reads about 40 frames a sample in place of 67, and the model's front-end deck takes steps of up to 1 ns, with every corner, sample and row kept (accuracy note). The run before it, at commit ed91151, failed on the window bench at slow and 85 °C, where ngspice stopped in the body expression of an xhigh_po resistor of the tap string (failure log); a design run shared the machine with it. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and about 40 s on the array's configuration; the three planted faults of the converter take about 80 s more.
+The whole CI run took 971 s (16.2 minutes) on 8 cores, under the 25 minutes that the plan allows for both 9-bit configurations, with nothing else running on the machine. The settling bench now holds each step for 4 µs at reltol 1e-4 and runs at typical as well as fast transistors at 1.62 V, and costs 2.6 core-minutes where it cost 3.1. The table gives each bench's time in the converter's spec check and, in its last line, the array's own configuration, read by `tools/bench_times.py` from the run folders' file times. Before the spec check, `make test` spends about 2 minutes on the flow behind the routed logic, with the short tests beside it, and about 40 s on the array's configuration; the three planted faults of the converter take about 80 s more.
 
 | Bench | Runs | Longest run (s) | Core time (min) |
 |---|---|---|---|
-| agreement | 3 | 275 | 12.4 |
-| comparator | 8 | 4 | 0.4 |
-| convert | 3 | 239 | 11.6 |
-| dac_settling | 8 | 28 | 3.1 |
-| flow | 1 | 104 | 1.7 |
+| agreement | 3 | 190 | 9.4 |
+| comparator | 8 | 3 | 0.3 |
+| convert | 3 | 171 | 8.4 |
+| dac_settling | 10 | 23 | 2.6 |
+| flow | 1 | 85 | 1.4 |
 | headroom | 1 | 0 | 0.0 |
 | logic | 1 | 0 | 0.0 |
-| model | 31 | 86 | 40.4 |
-| overrange | 3 | 175 | 8.3 |
+| model | 31 | 66 | 30.4 |
+| overrange | 3 | 135 | 6.5 |
 | seam | 3 | 4 | 0.2 |
-| startup | 8 | 4 | 0.4 |
-| supply | 1 | 450 | 7.5 |
-| trim | 18 | 132 | 35.7 |
-| window | 2 | 185 | 6.0 |
-| dac_settling | 6 | 23 | 2.2 |
-| all | | | 129.8 |
+| startup | 8 | 2 | 0.3 |
+| supply | 1 | 502 | 8.4 |
+| trim | 18 | 111 | 28.1 |
+| window | 2 | 205 | 6.6 |
+| dac_settling | 6 | 18 | 1.7 |
+| all | | | 104.3 |
 
-A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 18 s of one core at worst (convert's 6.5 µs took 239 s in that run). A model run takes 86 s at most, and a trim sample reads 38 to 43 frames of its four-clock front end, at most 132 s of one core.
+A frame of the whole converter (500 ns, transistors with the logic in d_cosim) takes about 13 s of one core at worst (convert's 6.5 µs took 171 s in that run). A model run takes 66 s at most, and a trim sample at most 111 s of one core.
 
 ## Layout
 
@@ -93,7 +95,7 @@ The drawn core is `cdac`, placed by `layout/cdac.tcl` from the kit's MIM and MOS
 
 ## Power
 
-At typical the converter draws 38.1 µA from vdd and 8.86 µA from vref while converting, 79.2 µW, where it drew 110.3 and 32.0 µA (supply bench in the CI run above). That is 94 fJ a conversion step with the model's median SNDR of 54.24 dB at typical, against 287 fJ before and the plan's budget of 105 fJ. The stretch of 85 fJ, about the figure of the open SKY130 9-bit peer, is not reached. The supply design bench (`make supply-blocks`) runs the supply bench's frame, the whole converter with the logic as kit cells on transistors and a code near a quarter of the range, with every block on an ammeter of its own. Both columns are its runs at typical, before at commit 217b29f and now at commit 1fb9c98, on the extracted array. The strings of that run were xhigh_po. They are now high_po at W 0.35 µm of the same resistance, because xhigh_po led ngspice to false operating points (failure log), and the supply bench of the CI run below gives the totals with them.
+At typical the converter draws 38.1 µA from vdd and 8.86 µA from vref while converting, 79.2 µW, where it drew 110.3 and 32.0 µA (supply bench in the CI run above). That is 94 fJ a conversion step with the model's median SNDR of 54.22 dB at typical, against 287 fJ before and the plan's budget of 105 fJ. The stretch of 85 fJ, about the figure of the open SKY130 9-bit peer, is not reached. The supply design bench (`make supply-blocks`) runs the supply bench's frame, the whole converter with the logic as kit cells on transistors and a code near a quarter of the range, with every block on an ammeter of its own. Both columns are its runs at typical, before at commit 217b29f and now at commit 1fb9c98, on the extracted array. The strings of that run were xhigh_po. They are now high_po at W 0.35 µm of the same resistance, because xhigh_po led ngspice to false operating points (failure log), and the supply bench of the CI run below gives the totals with them.
 
 | Block | Supply | Budget (µA) | Before (µA) | Now (µA) | What changed |
 |---|---|---|---|---|---|
@@ -171,9 +173,9 @@ The tools are ngspice 45 with XSPICE and its Icarus bridge (`ivlng`), Icarus Ver
 
 Every row of both configurations in `signoff/` is met, so `signoff/pending` is empty. Of the design rows of `design/transitions.toml` (outside CI), transitions_slow, transistor_dnl_slow and same_die were run again after the energy work and are met; transitions_tt, transitions_fast and transitions_typical were met at commit 124972b and were not run again. These are recorded but are not rows of CI:
 
-- The trim range is 31 steps each side: 17.9 to 18.2 mV at fast, 18.5 to 18.8 mV at tt and 18.9 to 19.5 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.7 % at fast. It covers the untrimmed offsets seen, 0.44 to 6.92 mV, which grew with the halved preamp pair (about 3 mV of sigma). The step itself is held by the trim_step row.
+- The trim range is 31 steps each side: 17.9 to 18.3 mV at fast, 18.5 to 18.7 mV at tt and 19.0 to 19.3 mV at slow (trim bench in the CI run above), so it falls short of the specification's 18.6 mV by up to 3.9 % at fast. It covers the untrimmed offsets seen, 0.59 to 8.55 mV, which grew with the halved preamp pair (about 3 mV of sigma). The step itself is held by the trim_step row.
 - The extracted coupling of each MSB plate to vx is not the same per unit: p7 has 1.410 fF a unit against 1.391 fF on p8 beside their MIMs, from the tracks and stubs under the top-plate straps. p8 is brought to 1.407 fF a unit by two metal2 stubs under the vx bar (0.267 fF in all), which centres the major carry at +0.003, -0.049 and +0.079 LSB without mismatch at tt, slow and fast (model weights, `signoff sim signoff/gansa.toml model --samples 0` at commit 1981256). The bit-7 carry is still 0.12 LSB heavy at fast, where the MIM is smaller, and the bridge stays drawn 0.2 fF above its formula to centre it against the slow corner's carries (failure log).
-- The major carry holds the least DNL margin. Centred without mismatch by p8's stubs, it reads +0.424 LSB in the model at fast sample 10 (dnl_high, 0.076 LSB inside the row) and -0.318 LSB at worst on the low side (CI run above). On the transistors at slow it reads 0.10 to 0.15 LSB narrower than in the model (transition note), so the model's high side errs away from the transistors there. A die's mismatch moves this carry by about 0.15 LSB (one sigma), and every change of a block's device count draws other dies.
+- The bit-7 carry (code 127) holds the least DNL margin: +0.455 LSB in the model at fast sample 2 (dnl_high, 0.045 LSB inside the row), where the carry's excess at fast meets that die's mismatch. The major carry (code 255) reads -0.18 to +0.39 LSB over the 30 samples, and the low side is at worst -0.258 LSB (code 447 at slow sample 8, CI run above). On the transistors at slow the major carry reads 0.10 to 0.15 LSB narrower than in the model (transition note). A die's mismatch moves a carry by about 0.15 LSB (one sigma), and every change of a block's device count draws other dies: the preamp's bias-line capacitor drew these, where the run before it had +0.424 LSB at fast sample 10 and -0.318 LSB at worst.
 - The flow's setup slack at the slow Liberty view, 0.353 ns since the logic's clocks were gated (0.165 ns in the CI run above), comes with 2.5 ns allowed from the clock pin to the plate outputs, inside the plan's 3 ns from clock edge to a plate moving. The set flip-flops of start and sample take 1.4 ns to a rising output at that view. Bit 8 sits behind a clock gate and is stored inverted on a reset flip-flop, which rises 0.5 ns sooner.
 - The top-plate switches are 2 µm, a compromise: at 4 µm the slow-corner second harmonic near Nyquist was -70.7 dBc, but the fast corner read the centre of code 128 as 127. That is the bit-7 carry, which the model finds 0.2 LSB heavy at fast with the 2 µm switches from the plate coupling above; the 4 µm switches were not run in the model. At 2 µm it is -63.6 dBc (tracking design bench, extracted array) and every code is right.
 - The 2 µm top-plate switches raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows. The sampler bench feeds no row.

@@ -2,7 +2,7 @@
 
 Gansa is a 9-bit, 2 MS/s single-ended SAR ADC hard macro on SKY130 with production offset trim. The input is sampled on the bottom plates of a split capacitor array, five MSB bits bridged to four LSB bits, with single-reference switching, and a PMOS-input preamp and StrongARM latch take each decision at Vcom. A 6-bit capacitor array on the preamp's reference input trims the offset from static pins. It runs from 1.62 to 1.98 V over -40 to 85 °C, takes a 1.2 V reference and a 26 MHz clock, and converts in 13 clocks. The input spans 0 to 1.2 V, so 1 LSB is 2.34 mV.
 
-Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit b8d852d, 26 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
+Every figure below comes from the whole `signoff run` of `signoff/gansa.toml` in CI (`.ci/run` on a clean clone with an empty HOME) at commit c2a3b80, 26 December 2026, unless another run is named. Its source is given as in the table: the whole converter or a block on transistors with the capacitor array extracted from its layout (capacitance only) and the other blocks on their schematics, the real-number model with parameters measured on those transistors, or the logic's own benches.
 
 ## Ports
 
@@ -39,55 +39,57 @@ Min and max are over the corners (tt; slow, ss at 1.62 V and -40 °C with high p
 |---|---|---|---|---|---|---|---|
 | DC codes against ideal, whole converter on transistors, typical alone | at most 1.5 | 0 | 0 | 0 | LSB | 1 | extracted array, other blocks schematic |
 | DC codes against ideal, whole converter on transistors, every corner | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
-| Comparator decision at 1.17 mV overdrive, no mismatch, transistors | at most 4 | 0.4477 | 0.8827 | 2.613 | ns | 6 | schematic |
-| MSB step error at the comparator input 12 ns after the step, extracted array | at most 1.17 | 0.0227 | 0.3209 | 0.5157 | mV | 6 | extracted array, other blocks schematic |
-| Average VDD current while converting, reference charge excluded | at most 300 | 38.09 | 38.09 | 38.09 | uA | 1 | extracted array, other blocks schematic |
+| Comparator decision at 1.17 mV overdrive, no mismatch, transistors | at most 4 | 0.4476 | 0.8825 | 2.624 | ns | 6 | schematic |
+| MSB step error at the comparator input 12 ns after the step, extracted array | at most 1.17 | 0.1397 | 0.4444 | 0.6282 | mV | 6 | extracted array, other blocks schematic |
+| Average VDD current while converting, reference charge excluded | at most 300 | 38.1 | 38.1 | 38.1 | uA | 1 | extracted array, other blocks schematic |
 | Average Vref current while converting, reported | printed | 8.857 | 8.857 | 8.857 | uA | 1 | extracted array, other blocks schematic |
-| Self-biased reference within 5% of its final current after the supply ramp | at most 10 | 1.396 | 1.673 | 2.29 | us | 6 | schematic |
-| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.0869 | 0.2153 | 0.3807 | LSB | 18 | extracted array, other blocks schematic |
-| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 53.63 | 54.24 | 54.43 | dB | 30 | model, parameters from the extracted array |
-| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.82 | 54.24 | 54.34 | dB | 10 | model, parameters from the extracted array |
-| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.106 | 0.1363 | 0.4242 | LSB | 30 | model, parameters from the extracted array |
-| Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.3182 | -0.1818 | -0.1211 | LSB | 30 | model, parameters from the extracted array |
-| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.0911 | 0.1552 | 0.2901 | LSB | 30 | model, parameters from the extracted array |
-| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3148 | -0.176 | -0.1033 | LSB | 30 | model, parameters from the extracted array |
-| Largest INL against the ideal transfer, printed | printed | -3.151 | 0.0303 | 2.894 | LSB | 30 | model, parameters from the extracted array |
+| Self-biased reference within 5% of its final current after the supply ramp | at most 10 | 5.08 | 5.763 | 6.671 | us | 6 | schematic |
+| Offset over supply and temperature after a trim found at 27 C and 1.8 V, transistors with mismatch | at most 1.5 | 0.052 | 0.1678 | 0.3635 | LSB | 18 | extracted array, other blocks schematic |
+| SNDR at -1 dBFS near Nyquist, model with fixed-seed mismatch | at least 49.9 | 53.62 | 54.22 | 54.36 | dB | 30 | model, parameters from the extracted array |
+| SNDR at -1 dBFS near Nyquist at typical, model | at least 52 | 53.68 | 54.22 | 54.36 | dB | 10 | model, parameters from the extracted array |
+| Largest DNL, model with fixed-seed mismatch and extracted bridge | at most 0.5 | 0.1063 | 0.1441 | 0.4547 | LSB | 30 | model, parameters from the extracted array |
+| Smallest DNL, model with fixed-seed mismatch and extracted bridge | at least -0.5 | -0.2576 | -0.1516 | -0.121 | LSB | 30 | model, parameters from the extracted array |
+| Largest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at most 1 | 0.0826 | 0.1689 | 0.3639 | LSB | 30 | model, parameters from the extracted array |
+| Smallest endpoint-fit INL, model with fixed-seed mismatch and extracted bridge | at least -1 | -0.3036 | -0.1922 | -0.1117 | LSB | 30 | model, parameters from the extracted array |
+| Largest INL against the ideal transfer, printed | printed | -4.136 | 0.3181 | 2.879 | LSB | 30 | model, parameters from the extracted array |
 | Model and transistor codes on the same DC inputs | at most 1 | 0 | 0 | 0 | LSB | 3 | model and transistors, extracted array |
 | Self-checking SAR bench around the model, failed conversions | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
 | Unknown outputs after reset, Icarus | at most 0 | 0 | 0 | 0 |  | 1 | RTL on the ideal model, Icarus |
 | Worst setup slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.3533 | 0.3533 | 0.3533 | ns | 1 | routed logic, OpenROAD |
 | Worst hold slack at the slow and fast Liberty corners with 5% derate | at least 0 | 0.2278 | 0.2278 | 0.2278 | ns | 1 | routed logic, OpenROAD |
 | Routing and antenna violations of the hardened SAR logic | at most 0 | 0 | 0 | 0 |  | 1 | routed logic, OpenROAD |
-| Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -63.07 | -61.25 | -57.12 | mV | 6 | extracted array, other blocks schematic |
-| Worst of the residue at vx and the preamp output referred to its input, at the bit-8 and bit-7 strobes, 45 % duty, routed logic as the kit's cells on transistors | at most 1.17 | 0.03615 | 0.05357 | 0.07098 | mV | 2 | extracted array, other blocks schematic |
+| Lowest bridge node voltage, full-scale input, so that the off y switch never conducts | at least -100 | -61.62 | -59.95 | -56.59 | mV | 6 | extracted array, other blocks schematic |
+| Drift of vx - refn over the last microsecond of the 4 us hold that the MSB step error is read against | at most 0.117 | 0.0038 | 0.01735 | 0.0419 | mV | 6 | extracted array, other blocks schematic |
+| Drift of vx - refn over the last microsecond of the hold, typical and fast transistors at 1.62 V | at most 0.117 | 0.0102 | 0.0282 | 0.0489 | mV | 4 | extracted array, other blocks schematic |
+| Worst of the residue at vx and the preamp output referred to its input, at the bit-8 and bit-7 strobes, 45 % duty, routed logic as the kit's cells on transistors | at most 1.17 | 0.03441 | 0.05379 | 0.07317 | mV | 2 | extracted array, other blocks schematic |
 | Preamp output pole with both inputs at Vcom and the latch in reset as its load | at most 1.5 | 1.423 | 1.423 | 1.423 | ns | 1 | schematic |
 | Preamp noise referred to vx - refn, .noise of the model bench's comparator deck | at most 200 | 191.1 | 191.1 | 191.1 | uV | 1 | model, parameters from the extracted array |
-| Current from vdd over one frame while converting a code near a quarter of the range, logic as the kit's cells on transistors | at most 42 | 38.09 | 38.09 | 38.09 | uA | 1 | extracted array, other blocks schematic |
+| Current from vdd over one frame while converting a code near a quarter of the range, logic as the kit's cells on transistors | at most 42 | 38.1 | 38.1 | 38.1 | uA | 1 | extracted array, other blocks schematic |
 | Current from vref over one frame while converting a code near a quarter of the range | at most 9 | 8.857 | 8.857 | 8.857 | uA | 1 | extracted array, other blocks schematic |
-| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.5776 | 0.5987 | 0.6304 | mV | 18 | extracted array, other blocks schematic |
-| LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01962 | 0.07824 | 0.1189 | LSB | 3 | extracted array, other blocks schematic |
+| Input-referred trim step, transistors with mismatch | 0.54 to 0.66 | 0.5767 | 0.6007 | 0.6237 | mV | 18 | extracted array, other blocks schematic |
+| LSB section's weight plus one LSB against the MSB unit, extracted array | -0.25 to 0.25 | 0.01979 | 0.07837 | 0.1198 | LSB | 3 | extracted array, other blocks schematic |
 | Largest DNL at typical without mismatch, model with the extracted bridge | at most 0.5 | 0.1365 | 0.1365 | 0.1365 | LSB | 1 | model, parameters from the extracted array |
 | DC codes against ideal in the frames after inputs 0.2 V under ground and over the reference, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
 | Codes of inputs 0.2 V under ground and over the reference against 0 and 511, whole converter on transistors | at most 1.5 | 0 | 0 | 0 | LSB | 3 | extracted array, other blocks schematic |
-| Comparator decision at 1.17 mV overdrive, fast transistors at 1.62 V | at most 4 | 1.598 | 1.671 | 1.743 | ns | 2 | schematic |
-| MSB step error 12 ns after the step, fast transistors at 1.62 V, extracted array | at most 1.17 | 0.222 | 0.2972 | 0.3723 | mV | 2 | extracted array, other blocks schematic |
-| Self-biased reference within 5% of its final current, fast transistors at 1.62 V | at most 10 | 1.645 | 1.718 | 1.792 | us | 2 | schematic |
+| Comparator decision at 1.17 mV overdrive, fast transistors at 1.62 V | at most 4 | 1.603 | 1.674 | 1.745 | ns | 2 | schematic |
+| MSB step error 12 ns after the step, typical and fast transistors at 1.62 V, extracted array | at most 1.17 | 0.5544 | 0.5899 | 0.6255 | mV | 4 | extracted array, other blocks schematic |
+| Self-biased reference within 5% of its final current, fast transistors at 1.62 V | at most 10 | 4.942 | 5.291 | 5.64 | us | 2 | schematic |
 
-The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C after a trim found at 27 °C and 1.8 V. INL against the ideal transfer carries the untrimmed threshold of the comparator with the charge injection of the sampling switches, -4.7 to 6.3 mV at vx over the model's samples. The logic's setup slack is 0.353 ns at the slow Liberty view (ss, -40 °C, 1.60 V) and 1.84 ns at the fast one (ff, -40 °C, 1.95 V); hold slack is 0.600 and 0.228 ns. The hardened logic has 131 cells, four of them the kit's clock gates.
+The offset row is the largest offset over 1.62 and 1.98 V at -40 and 85 °C after a trim found at 27 °C and 1.8 V. INL against the ideal transfer carries the untrimmed threshold of the comparator with the charge injection of the sampling switches, -4.9 to 8.0 mV at vx over the model's samples. The logic's setup slack is 0.353 ns at the slow Liberty view (ss, -40 °C, 1.60 V) and 1.84 ns at the fast one (ff, -40 °C, 1.95 V); hold slack is 0.600 and 0.228 ns. The hardened logic has 131 cells, four of them the kit's clock gates.
 
 ## Offset and trim
 
 | Corner | Untrimmed offset | Step | Range, 31 steps | Largest offset after trim |
 |---|---|---|---|---|
-| tt | 0.48 to 6.56 mV | 0.596 to 0.608 mV | 18.5 to 18.8 mV | 0.38 LSB |
-| slow | 0.51 to 6.24 mV | 0.611 to 0.630 mV | 18.9 to 19.5 mV | 0.36 LSB |
-| fast | 0.44 to 6.92 mV | 0.578 to 0.587 mV | 17.9 to 18.2 mV | 0.27 LSB |
+| tt | 0.59 to 8.50 mV | 0.596 to 0.605 mV | 18.5 to 18.7 mV | 0.28 LSB |
+| slow | 0.61 to 8.48 mV | 0.613 to 0.624 mV | 19.0 to 19.3 mV | 0.33 LSB |
+| fast | 0.60 to 8.55 mV | 0.577 to 0.590 mV | 17.9 to 18.3 mV | 0.36 LSB |
 
-Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The step is read from offsets found to 0.00625 LSB on a front end integrated with Gear steps (accuracy note). The range falls short of the specification's ±18.6 mV by up to 3.7 % at fast. It covers every untrimmed offset seen. A seed draws the same die here as in the model bench and the converter decks, because every deck that switches mismatch on places the blocks in the converter's order, so these offsets are the dies of the model's samples 1 to 6.
+Six mismatch samples at each corner, from the trim bench (`benches/residual_offset.py`) on transistors. The step is read from offsets found to 0.00625 LSB on a front end integrated with Gear steps (accuracy note). The range falls short of the specification's ±18.6 mV by up to 3.9 % at fast. It covers every untrimmed offset seen. A seed draws the same die here as in the model bench and the converter decks, because every deck that switches mismatch on places the blocks in the converter's order, so these offsets are the dies of the model's samples 1 to 6.
 
 ## Supply, reference and figure of merit
 
-At typical the converter draws 38.1 µA from vdd and 8.86 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors, code near a quarter of the range). That is 79.2 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.24 dB at typical (median of ten samples, ENOB 8.72), the Walden figure of merit P / (2^ENOB fs) is 94 fJ a conversion step with the reference power and 81 fJ without it. The open SKY130 9-bit peer reaches about 85 fJ. The plan's budget of 105 fJ is met and its stretch of 85 fJ is not.
+At typical the converter draws 38.1 µA from vdd and 8.86 µA from vref while converting, reference charge apart from the vdd figure (supply bench, one frame of the whole converter with the logic as kit cells on transistors, code near a quarter of the range). That is 79.2 µW at 1.8 V and 1.2 V. With the model's SNDR of 54.22 dB at typical (median of ten samples, ENOB 8.72), the Walden figure of merit P / (2^ENOB fs) is 94 fJ a conversion step with the reference power and 82 fJ without it. The open SKY130 9-bit peer reaches about 85 fJ. The plan's budget of 105 fJ is met and its stretch of 85 fJ is not.
 
 The supply design bench runs the same frame with every block on an ammeter of its own (`make supply-blocks`). Before is its run at commit 217b29f, as the converter was signed off at 284 fJ a step, and now its run at commit 1fb9c98, both on the extracted array at typical.
 
@@ -127,9 +129,9 @@ ngspice devices are silent in a transient, so the noise in the model is an estim
 
 ![Model DNL and INL, tt sample 1](model_linearity.png)
 
-The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 54.01 dB, DNL -0.26 to 0.12 LSB, INL -0.19 to 0.21 LSB).
+The model converts a coherent sine of -1 dBFS at 980.0 kHz, 2007 cycles in a 4096-point FFT without a window, and a ramp from 8 LSB below zero to 8 LSB above full scale at 66 hits a code (34 848 frames). At 66 hits a code a DNL is read to about 1/66 LSB of histogram error. The plots are made by `tools/datasheet_plots.py` from the run folder of tt sample 1 in the CI run above (SNDR 54.02 dB, DNL -0.18 to 0.33 LSB, INL -0.27 to 0.25 LSB).
 
-The model takes its parameters from block runs at the same corner and sample, in decks that place the blocks in the converter's order so that a seed is the converter's own die. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, read on vx - refn as the comparator sees them, the sampled weight, the charge injection as a function of the sampled level and of the previous frame's, the tracking lag and the capacitance of vx and refn, and a deck of the clock buffer, bias, preamp and latch gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of one unit varies by 0.17 % (one sigma over ten samples), the injection is 0.15 to 0.22 mV with about -6e-5 V a volt of the previous frame's level (about -2e-5 before the Vcom string was cut), the lag is 0.52 to 0.55 ns (0.89 to 1.03 ns at slow) and the decision takes 0.77 to 0.98 ns at 1.17 mV (CI run). Transition levels of the model and the transistors agree within 0.175 LSB at tt, slow and fast (`make transitions` at commit 124972b), and within 0.175 LSB at slow after the energy work (commit 1fb9c98, transition note). With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
+The model takes its parameters from block runs at the same corner and sample, in decks that place the blocks in the converter's order so that a seed is the converter's own die. A front-end transient of the extracted array measures the nine bit weights from code pairs near Vcom, read on vx - refn as the comparator sees them, the sampled weight, the charge injection as a function of the sampled level and of the previous frame's, the tracking lag and the capacitance of vx and refn, and a deck of the clock buffer, bias, preamp and latch gives the threshold, the decision time at 1.17 mV and 117 µV and the noise. At typical the weight of the one-unit plate varies by 0.13 % (one sigma over ten samples), the injection is 0.14 to 0.20 mV with about -6e-5 V a volt of the previous frame's level (about -2e-5 before the Vcom string was cut), the lag is 0.51 to 0.55 ns (0.86 to 1.01 ns at slow) and the decision takes 0.80 to 1.00 ns at 1.17 mV (CI run). Transition levels of the model and the transistors agree within 0.175 LSB at tt, slow and fast (`make transitions` at commit 124972b), and within 0.175 LSB at slow after the energy work (commit 1fb9c98, transition note). With its noise left out, the model at slow gives 53.82 dB and a second harmonic of -61.1 dBc, against 53.96 dB and -63.0 dBc for a 128-point sine through the whole converter on transistors at slow (`make distortion-sine`, commit 3312864).
 
 ## Layout
 
