@@ -373,4 +373,4 @@ Found in the energy work
      - high
      - 8 pF of gate from vbp to vdd
      - settling rows read after a 4 µs hold
-     - Met: at most 0.63 mV, start-up at most 6.7 µs (clean-clone CI at commit c2a3b80)
+     - Met: at most 0.63 mV, start-up at most 6.7 µs (clean-clone CI at commit c2a3b80, extracted array)

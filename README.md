@@ -181,7 +181,7 @@ Every row of both configurations in `signoff/` is met, so `signoff/pending` is e
 - The 2 µm top-plate switches raised the sampler bench's largest plate time constant from 0.105 to 0.137 ns at tt (0.117 and 0.148 ns at slow and fast), with a spread of at most 0.011 ns against the 0.3 ns that design review case R1 allows. The sampler bench feeds no row.
 - Magic puts 1.38 to 1.41 fF between the two plates of every MIM unit beside the kit's device. KLayout-PEX's 2.5D engine on the same GDS, with the MIMs left to the kit's model, finds 0.64 to 0.67 fF, so about 0.74 fF a unit (0.83 fF on the bridge) is the device counted a second time by Magic and the rest is wiring. The bridge is sized against Magic's figures on both sides, so the excess largely cancels: the seam is +0.073 LSB on Magic's extraction against +0.032 LSB on KLayout-PEX's at tt (`make cross-extract` at commit 8ea66b3, extracted array). Every bench still simulates Magic's extraction.
 - The preamp's two rows have little margin: its noise is 191.1 µV at tt against 200 µV and its pole 1.42 ns at slow and 85 °C against 1.5 ns. Noise and pole trade through the output capacitance at a given current, so the margin can be widened only with current, and the preamp already takes 25.4 of its 26 µA. Its gain is 7.0 to 7.5 at 85 °C (headroom bench, schematic).
-- The MSB step's slow tail is cut, not gone. The preamp's bias line has 8 pF of gate to vdd, which leaves a fifth of the kick that the tail put on it, but vx - refn is still 0.43 mV from its settled value 36 ns after a full-scale step and 0.28 mV after 1 µs at fast, 1.62 V and -40 °C, against 0.09 and 0.11 mV with vbp held by a diagnostic capacitor (copies of the settling deck, failure log). A larger capacitor would take the bias start-up past its 10 µs row, because the bias recovers it through about 170 kΩ. The start-up now takes up to 6.7 µs, where it took 2.3 µs.
+- The MSB step's slow tail is cut, not gone. The preamp's bias line has 8 pF of gate to vdd, which leaves a fifth of the kick that the tail put on it, but vx - refn is still 0.43 mV from its settled value 36 ns after a full-scale step and 0.28 mV after 1 µs at fast, 1.62 V and -40 °C, against 0.09 and 0.11 mV with vbp held by a diagnostic capacitor (copies of the settling deck at commit 3ccac84, extracted array; failure log). A larger capacitor would take the bias start-up past its 10 µs row, because the bias recovers it through about 170 kΩ. The start-up now takes up to 6.7 µs, where it took 2.3 µs (startup bench on the schematic, CI runs of c2a3b80 and b8d852d).
 - The model's comparator noise is the preamp's alone, from `.noise`. The latch's noise and the noise of the reference and the dividers are not in it.
 - An input under ground at the highest supply overstresses the input side: at -0.2 V and 1.98 V the sampling PMOS, the vref switches and two bootstrap devices see 2.18 V (overrange bench at fast, failure log). Codes clip and recover at every corner, and the datasheet limits the input to vdd - 1.98 V to 1.6 V. The input side is not redesigned for it.
 - A seed is one die in every bench: every deck that switches mismatch on places the blocks in the order of `gansa_analog`, the comparator's first (review case H1). The same-die check holds the trim search's untrimmed offset and the model's threshold within 0.1 LSB and is met at 0.014 and 0.022 LSB at tt samples 1 and 2 (`make same-die` at commit 1fb9c98, transition note). Every change of a block's device count changes the draws of the blocks after it, so a design change brings new dies into the mismatch rows.

@@ -266,5 +266,5 @@ Each suspect was replaced in turn at slow with the W 1 µm switch, near-Nyquist 
 
 - Seen: read against vx - refn after a 4 µs hold with the latch in reset, the full-scale step down left 1.29 mV at slow and -40 °C and 1.56 and 1.99 mV at typical and fast transistors at 1.62 V and -40 °C, 12 ns after START, against 1.17 mV (`signoff sim signoff/gansa.toml dac_settling` at tt, slow and fast, commit f65cb87, extracted array). The step up read 0.84 to 1.17 mV at 85 °C. The bench had read both against the value 36 ns after START, 0.27 and 0.36 mV at slow.
 - Cause: the step drops vs by about 0.4 V. At 1.62 V and -40 °C the tail XT sits 0.09 V above its Vdsat with both inputs at Vcom, close to triode, where its Cgd is 68 to 97 fF in place of 5.5 fF at typical and 1.8 V, so the step pulls vbp down by 4.6 mV at fast. The bias restores vbp through about 170 kΩ with 2.2 pF on it, a time constant of 0.4 µs. Meanwhile the tail carries 7 % more current, and with the pair thrown over the driven input device is in triode with its drain at the tail current times the load, so vs drifts by 64 mV over the microsecond and the floating inputs follow it by different amounts. The step up at 85 °C is the same path with vs rising.
-- Sizing: copies of the bench deck with a capacitor from vbp to vdd gave, for the step down at fast, 1.62 V and -40 °C, 0.84 mV with 4 pF, 0.68 mV with 6 pF, 0.62 mV with 8 pF and 0.41 mV with 16 pF, against 0.31 mV with vbp held by a 1 µF diagnostic capacitor. The bias then settles at slow and -40 °C in 5.6, 6.7 and 11.0 µs with 6, 8 and 16 pF, against the 10 µs of bias_startup, because the larger capacitance is recovered through the same 170 kΩ.
-- Fix: 8 pF of pfet_01v8 gate (W/L 600/2) from vbp to vdd in the preamp. The kick on vbp is 0.9 mV at fast, 1.62 V and -40 °C. msb_settling is at most 0.62 mV and msb_settling_low_supply at most 0.62 mV at typical and fast, the reference drifts by at most 0.057 mV over the hold's last microsecond, and bias_startup is at most 6.7 µs (`signoff sim` of dac_settling and startup at tt, slow and fast). What is left of the tail puts vx - refn 0.43 mV from its settled value 36 ns after the step and 0.28 mV after 1 µs at fast, 1.62 V and -40 °C, against 0.09 and 0.11 mV with vbp held (copies of the bench deck).
+- Sizing: copies of the bench deck at commit f65cb87 (extracted array) with a capacitor from vbp to vdd gave, for the step down at fast, 1.62 V and -40 °C, 0.84 mV with 4 pF, 0.68 mV with 6 pF, 0.62 mV with 8 pF and 0.41 mV with 16 pF, against 0.31 mV with vbp held by a 1 µF diagnostic capacitor. The bias then settles at slow and -40 °C in 5.6, 6.7 and 11.0 µs with 6, 8 and 16 pF, against the 10 µs of bias_startup, because the larger capacitance is recovered through the same 170 kΩ.
+- Fix: 8 pF of pfet_01v8 gate (W/L 600/2) from vbp to vdd in the preamp. The kick on vbp is 0.9 mV at fast, 1.62 V and -40 °C. msb_settling is at most 0.62 mV and msb_settling_low_supply at most 0.62 mV at typical and fast, the reference drifts by at most 0.057 mV over the hold's last microsecond, and bias_startup is at most 6.7 µs (`signoff sim` of dac_settling and startup at tt, slow and fast on the working tree committed as 3ccac84, extracted array for the settling and schematic for the start-up). What is left of the tail puts vx - refn 0.43 mV from its settled value 36 ns after the step and 0.28 mV after 1 µs at fast, 1.62 V and -40 °C, against 0.09 and 0.11 mV with vbp held (copies of the bench deck).
